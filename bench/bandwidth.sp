@@ -1,0 +1,27 @@
+* Kokum-Shunt bandwidth at 50 mV into the 2 pF ADC input
+.include ../circuit/ks_channel.spice
+.include fixture.spice
+
+* SOURCES
+VRAILSET railset 0 {vdd}
+VLOADSET loadset 0 DC 50m AC 1m
+VENSET enset 0 {ven}
+
+XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
+XDUT vrail rsp rsn vout en 0 ks_channel
+
+* The beta multiplier has a zero-current state, so the operating point is started near the live one.
+.nodeset v(xdut.vbn)=0.9 v(xdut.vbc)=1.2
+
+.control
+op
+let vrail_pin = v(vrail)
+print vrail_pin
+ac dec 40 1k 100meg
+let gain_db = db(v(vout)/(v(rsp)-v(rsn)))
+let gain_low = gain_db[0]
+let relative_db = gain_db - gain_low
+meas ac f3db when relative_db=-3 fall=1
+let f3db_khz = f3db/1000
+print gain_low f3db_khz
+.endc

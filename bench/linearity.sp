@@ -1,0 +1,26 @@
+* Kokum-Shunt linearity: 1 to 100 mV in 100 points, least-squares line
+.include ../circuit/ks_channel.spice
+.include fixture.spice
+
+* SOURCES
+VRAILSET railset 0 {vdd}
+VLOADSET loadset 0 1m
+VENSET enset 0 {ven}
+
+XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
+XDUT vrail rsp rsn vout en 0 ks_channel
+BIN vin 0 V=v(rsp)-v(rsn)
+
+* The beta multiplier has a zero-current state, so the operating point is started near the live one.
+.nodeset v(xdut.vbn)=0.9 v(xdut.vbc)=1.2
+* Default reltol times 2 V is the whole 2 mV linearity limit.
+.options reltol=1e-6
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vloadset 1m 100m 1m
+wrdata linearity.txt v(vin) v(vout)
+meas dc vrail_pin1 find v(vrail) at=1m
+meas dc vrail_pin100 find v(vrail) at=100m
+.endc

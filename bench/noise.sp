@@ -1,0 +1,25 @@
+* Kokum-Shunt input noise from 10 Hz to 100 kHz at 50 mV
+.include ../circuit/ks_channel.spice
+.include fixture.spice
+
+* SOURCES
+VRAILSET railset 0 {vdd}
+VLOADSET loadset 0 DC 50m AC 1
+VENSET enset 0 {ven}
+
+XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
+XDUT vrail rsp rsn vout en 0 ks_channel
+
+* The beta multiplier has a zero-current state, so the operating point is started near the live one.
+.nodeset v(xdut.vbn)=0.9 v(xdut.vbc)=1.2
+
+.control
+op
+let vrail_pin = v(vrail)
+print vrail_pin
+* LOADSET maps one to one onto the shunt voltage, so input noise is referred to it.
+noise v(vout) vloadset dec 20 10 100k
+setplot noise2
+let vn_uvrms = inoise_total*1e6
+print vn_uvrms
+.endc

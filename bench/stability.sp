@@ -1,0 +1,45 @@
+* Kokum-Shunt loop stability: Tian probe between AMP and GATE at 1, 50 and 100 mV
+.include ../circuit/ks_channel.spice
+.include fixture.spice
+
+.param vs=50m vac=1 iac=0
+
+* SOURCES
+VRAILSET railset 0 {vdd}
+VLOADSET loadset 0 {vs}
+VENSET enset 0 {ven}
+
+XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
+
+* The channel's two cells, with the loop opened for the probe
+XBIAS vrail en vbn vbc pd pdb 0 ks_bias
+XCORE vrail rsp rsn vout amp gate vbn vbc pd pdb 0 ks_core
+
+* PROBE
+* Voltage source from the driving node to the driven one, current into the driving node
+VPROBE amp gate DC 0 AC {vac}
+IPROBE 0 amp DC 0 AC {iac}
+
+* The beta multiplier has a zero-current state, so the operating point is started near the live one.
+.nodeset v(vbn)=0.9 v(vbc)=1.2
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach point 0.001 0.05 0.1
+  alterparam vs=$point
+  alterparam vac=1
+  alterparam iac=0
+  reset
+  ac dec 20 10 1g
+  wrdata stability_v_{$point}.txt v(amp) i(vprobe)
+  alterparam vac=0
+  alterparam iac=1
+  reset
+  ac dec 20 10 1g
+  wrdata stability_i_{$point}.txt v(amp) i(vprobe)
+end
+op
+let vrail_pin = v(vrail)
+print vrail_pin
+.endc

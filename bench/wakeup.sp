@@ -1,0 +1,25 @@
+* Kokum-Shunt wake-up from EN at 50 mV
+.include ../circuit/ks_channel.spice
+.include fixture.spice
+
+.param ton=2u
+
+* SOURCES
+VRAILSET railset 0 {vdd}
+VLOADSET loadset 0 PWL(0 0 1u 50m)
+VENSET enset 0 PWL(0 0 {ton} 0 {ton+10n} {ven})
+
+XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
+XDUT vrail rsp rsn vout en 0 ks_channel
+
+* EN as a share of its driver's level, for the 50 % trigger
+BENN enn 0 V=v(en)/{ven}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 22u
+wrdata wakeup.txt v(enn) v(vout)
+meas tran vrail_pin avg v(vrail) from=21u to=22u
+meas tran vout_final avg v(vout) from=21u to=22u
+.endc
