@@ -40,8 +40,8 @@ $(addprefix bench-,$(ROW_BENCHES)):
 # VDS - VDSsat of the gain devices and A0 at 1, 10 and 100 mV
 op:
 	@mkdir -p build
-	signoff sim $(CONFIG) op --corner $(CORNER) --schematic > build/op_$(CORNER).txt || (cat build/op_$(CORNER).txt; exit 1)
-	@grep -hE '^(point|vrail_pin|m[0-9a-z]*_margin|a0_db)' build/signoff/*.sim.op/spec/op/$(CORNER)/run.log
+	signoff sim $(CONFIG) op --corner $(CORNER) --schematic --out build/signoff/op_$(CORNER) > build/op_$(CORNER).txt || (cat build/op_$(CORNER).txt; exit 1)
+	@grep -hE '^(point|vrail_pin|m[0-9a-z]*_(margin|as|ad)|a0_db)' build/signoff/op_$(CORNER)/spec/op/$(CORNER)/run.log
 
 bias:
 	signoff sim $(CONFIG) bias --corner $(CORNER)

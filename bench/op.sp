@@ -19,6 +19,19 @@ BUT ut 0 V=8.617333e-5*(temper+273.15)
 .nodeset v(xdut.vbn)=0.9 v(xdut.vbc)=1.2
 
 .control
+* JUNCTION AREAS
+* The kit computes AS and AD from W and ng when the netlist leaves them at 0.
+op
+let m1_as = @n.xdut.xcore.xamp.xm1a.nsg13_hv_nmos[as]
+let m1_ad = @n.xdut.xcore.xamp.xm1a.nsg13_hv_nmos[ad]
+let m4_as = @n.xdut.xcore.xamp.xm4.nsg13_hv_pmos[as]
+let m4_ad = @n.xdut.xcore.xamp.xm4.nsg13_hv_pmos[ad]
+let m6_ad = @n.xdut.xcore.xamp.xm6.nsg13_hv_pmos[ad]
+let m7c_ad = @n.xdut.xcore.xamp.xm7c_1.nsg13_hv_nmos[ad]
+let mpl_as = @n.xdut.xcore.xmpl.nsg13_hv_pmos[as]
+let mpl_ad = @n.xdut.xcore.xmpl.nsg13_hv_pmos[ad]
+print m1_as m1_ad m4_as m4_ad m6_ad m7c_ad mpl_as mpl_ad
+
 foreach point 0.001 0.01 0.1
   alterparam vs=$point
   reset

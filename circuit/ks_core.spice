@@ -7,7 +7,8 @@ XAMP VRAIL SUM RSN AMP VBN VBC PD PDB VSS ks_erramp
 XRNET RSP SUM VOUT VSS ks_rnet
 
 * LOOP DEVICE
-* W/L of 3 at L = 1 um keeps VSG_L above the gain stage's headroom at 0.2 uA, ff, 125 C
+* Table pmos tt L 1 um, 27 C, VSD 0.6 V. At 20 uA (6.7 A/m) gm/ID is 2.8 S/A and VSG 1.32 V.
+* At 0.2 uA (0.067 A/m) gm/ID is 18 S/A and VSG 0.65 V, still above the gain stage's headroom.
 XMPL VOUT GATE SUM VRAIL sg13_hv_pmos w=3u l=1u ng=1
 
 * WIRE LOADS

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 # SWEEP PLAN
-LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 10.0)
+LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 6.0, 10.0)
 TEMPERATURES_C = (-40.0, 27.0, 125.0)
 NMOS_VSB_V = (0.0, 1.8, 2.2, 2.7)
 VDS_V = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 1.5)
