@@ -4,7 +4,7 @@
 * Four 240 um^2 units a side, 960 um^2 in all, for sigma(dVT) of 0.32 mV.
 * Table nmos tt L 10 um, 27 C, VSB 2.2 V, VDS 0.6 V, ID/W 0.052 A/m (5 uA a side) gives
 * gm/ID 14.1 S/A, gds/ID 0.022 /V, VGS 1.17 V, VDSsat 0.15 V. VGS stays above the
-* mirror's VSG of 0.80 V, which leaves M1 and M2 their VDS - VDSsat.
+* mirror's VSG of 0.76 V, which leaves M1 and M2 their VDS - VDSsat.
 XM1A E INN TAIL VSS sg13_hv_nmos w=24u l=10u ng=4
 XM2A X INP TAIL VSS sg13_hv_nmos w=24u l=10u ng=4
 XM2B X INP TAIL VSS sg13_hv_nmos w=24u l=10u ng=4
@@ -15,11 +15,11 @@ XM1D E INN TAIL VSS sg13_hv_nmos w=24u l=10u ng=4
 XM2D X INP TAIL VSS sg13_hv_nmos w=24u l=10u ng=4
 
 * MIRROR
-* Table pmos tt L 6 um, 27 C, VSD 0.6 V, ID/W 0.0625 A/m gives gm/ID 10.2 S/A, gds/ID 0.0049 /V,
-* VSG 0.80 V. W is set by VDS - VDSsat of M1 and M2 (6 UT or more at every corner),
-* because a wider mirror has a lower VSG. gm4/gm1 of 0.72 scales the mirror's mismatch down.
-XM4 E E VRAIL VRAIL sg13_hv_pmos w=80u l=6u ng=8 ; diode
-XM5 X E VRAIL VRAIL sg13_hv_pmos w=80u l=6u ng=8 ; as XM4
+* Table pmos tt L 6 um, 27 C, VSD 0.6 V, ID/W 0.039 A/m gives gm/ID 12 S/A, gds/ID 0.0048 /V,
+* VSG 0.76 V. W is set by VDS - VDSsat of M1 and M2 (6 UT or more at every corner),
+* because a wider mirror has a lower VSG. Its mismatch reaches the input scaled by gm4/gm1 of 0.86.
+XM4 E E VRAIL VRAIL sg13_hv_pmos w=128u l=6u ng=8 ; diode
+XM5 X E VRAIL VRAIL sg13_hv_pmos w=128u l=6u ng=8 ; as XM4
 
 * TAIL, 4 units of 2.5 uA with cascodes
 * Table nmos tt L 4 um, 27 C, VSB 0, VDS 0.5 V, ID/W 1.25 A/m gives gm/ID 5.9 S/A, gds/ID 0.041 /V,
@@ -36,8 +36,8 @@ XM3_4 TS VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
 * GAIN STAGE
 * M6 copies M4 at the same current, so X rests at the diode's voltage and M1, M2 see equal VDS
-* At the table point of XM4 (5 uA), gm6 of 51 uS and gm/gds of 2080 give the stage its gain.
-XM6 AMP X VRAIL VRAIL sg13_hv_pmos w=80u l=6u ng=8
+* At the table point of XM4 (5 uA), gm6 of 60 uS and gm/gds of 2500 give the stage its gain.
+XM6 AMP X VRAIL VRAIL sg13_hv_pmos w=128u l=6u ng=8
 * Sink: two tail units, 5 uA, table point as the tail's.
 XM7C_1 AMP VBC SS VSS sg13_hv_nmos w=2u l=4u ng=1
 XM7C_2 AMP VBC SS VSS sg13_hv_nmos w=2u l=4u ng=1
@@ -46,7 +46,7 @@ XM7_2 SS VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
 * MILLER COMPENSATION
 * Cc of 1.9 pF (1.5 fF/um^2 x 1296 um^2) sets the unity-gain frequency of the loop
-* Rz of 25 kOhm (96 squares at 260 Ohm) above 1/gm6 of 20 kOhm puts the zero of Cc in the left half plane
+* Rz of 25 kOhm (96 squares at 260 Ohm) above 1/gm6 of 17 kOhm puts the zero of Cc in the left half plane
 XCC CZ AMP cap_cmim w=36u l=36u ; square, 36 um side
 XRZ X CZ VSS rppd w=1u l=96u b=0 ; one unit, 96 squares
 
