@@ -1,4 +1,4 @@
-Bias block: unit current, cascode headroom, start-up and rail current
+* Kokum-Shunt bias block: unit current, cascode headroom, start-up and rail current
 .include ../circuit/ks_bias.spice
 
 * STIMULUS

@@ -18,8 +18,8 @@ XM2D X INP TAIL VSS sg13_hv_nmos w=24u l=10u ng=4
 * Table pmos tt L 6 um, 27 C, VSD 0.6 V, ID/W 0.039 A/m gives gm/ID 12 S/A, gds/ID 0.0048 /V,
 * VSG 0.76 V. W is set by VDS - VDSsat of M1 and M2 (6 UT or more at every corner),
 * because a wider mirror has a lower VSG. Its mismatch reaches the input scaled by gm4/gm1 of 0.86.
-XM4 E E VRAIL VRAIL sg13_hv_pmos w=128u l=6u ng=8 ; diode
-XM5 X E VRAIL VRAIL sg13_hv_pmos w=128u l=6u ng=8 ; as XM4
+XM4 E E VRAIL VRAIL sg13_hv_pmos w=128u l=6u ng=16 ; diode, 8 um fingers inside the model's 10 um limit
+XM5 X E VRAIL VRAIL sg13_hv_pmos w=128u l=6u ng=16 ; as XM4
 
 * TAIL, 4 units of 2.5 uA with cascodes
 * Table nmos tt L 4 um, 27 C, VSB 0, VDS 0.5 V, ID/W 1.25 A/m gives gm/ID 5.9 S/A, gds/ID 0.041 /V,
@@ -37,7 +37,7 @@ XM3_4 TS VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 * GAIN STAGE
 * M6 copies M4 at the same current, so X rests at the diode's voltage and M1, M2 see equal VDS
 * At the table point of XM4 (5 uA), gm6 of 60 uS and gm/gds of 2500 give the stage its gain.
-XM6 AMP X VRAIL VRAIL sg13_hv_pmos w=128u l=6u ng=8
+XM6 AMP X VRAIL VRAIL sg13_hv_pmos w=128u l=6u ng=16
 * Sink: two tail units, 5 uA, table point as the tail's.
 XM7C_1 AMP VBC SS VSS sg13_hv_nmos w=2u l=4u ng=1
 XM7C_2 AMP VBC SS VSS sg13_hv_nmos w=2u l=4u ng=1

@@ -34,7 +34,8 @@ the row says so.
    * - R3
      - Mirror headroom binds hot and at low rail (VSG4 against the pair's body-raised VTH).
      - serious
-     - Headroom rule of 6 UT with the pair in weak inversion and the mirror at W/L 5.
+     - Headroom rule of 6 UT, met with the pair at gm/ID 14 and the mirror at gm/ID 12
+       (W/L of 21). ``make op`` gives 8.6 UT or more for M1 and M2 at all three corners.
      - ``make op`` (typical result in the design notes), rows ``rejection_dc`` and ``gain``
        at ff_hot. Crossings belong to the next stage.
    * - R4
