@@ -56,6 +56,7 @@ let t_en = vecmin(time + 1 * (v(en) lt v(half)[0]))
 let t_start = (vecmax(time * outside) - t_en) * 1e6
 let i_unit = isum_on / 6 * 1e6
 let i_on = irail_on * 1e6
+let peak = vecmax(isum) / isum_on
 let i_off = irail_off_before * 1e9
 if irail_off_after > irail_off_before
   let i_off = irail_off_after * 1e9
@@ -63,6 +64,7 @@ end
 set i_unit_ua = $&i_unit
 set t_start_en_us = $&t_start
 set i_on_ua = $&i_on
+set overshoot_ratio = $&peak
 set i_off_na = $&i_off
 set started_en = 0
 if isum_on > 6e-6
@@ -105,5 +107,6 @@ if $started_ramp
 end
 echo "i_on_ua = $i_on_ua"
 echo "i_off_na = $i_off_na"
+echo "overshoot_ratio = $overshoot_ratio"
 .endc
 .end

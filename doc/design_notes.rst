@@ -1,0 +1,148 @@
+Design notes
+============
+
+Kokum-Shunt is a first cut in sg13_hv transistors, sized from the gm/ID tables that
+``make gmid`` builds. Every figure below comes from the schematic with estimated wire loads.
+Nothing is drawn yet.
+
+Operating point
+---------------
+
+``make op CORNER=tt`` prints VDS - VDSsat of the gain devices, in thermal voltages, and the
+amplifier's A0 at three shunt voltages. The margin uses the PSP model's own VDSsat. A0 is the
+output at AMP over the amplifier's input difference (RSN against SUM) at 10 Hz with the loop
+closed. The runs were made with ``make op`` at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and
+ff_hot (3.6 V, 125 C), schematic.
+
+.. list-table:: VDS - VDSsat in UT and A0, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Vsense
+     - M1
+     - M2
+     - M5
+     - M6
+     - M7
+     - M7C
+     - A0
+   * - tt
+     - 1 mV
+     - 9.7
+     - 9.7
+     - 23.9
+     - 19.7
+     - 9.1
+     - 71
+     - 113.8 dB
+   * - tt
+     - 10 mV
+     - 10.0
+     - 10.0
+     - 23.9
+     - 27.3
+     - 9.1
+     - 64
+     - 114.4 dB
+   * - tt
+     - 100 mV
+     - 12.9
+     - 12.9
+     - 23.9
+     - 50.8
+     - 9.0
+     - 40
+     - 115.0 dB
+   * - ss_cold
+     - 1 mV
+     - 9.9
+     - 10.0
+     - 37.1
+     - 15.2
+     - 9.7
+     - 96
+     - 112.9 dB
+   * - ff_hot
+     - 1 mV
+     - 8.6
+     - 8.6
+     - 13.0
+     - 8.1
+     - 9.4
+     - 59
+     - 111.8 dB
+   * - ff_hot
+     - 100 mV
+     - 11.0
+     - 11.0
+     - 13.0
+     - 35.9
+     - 9.4
+     - 31
+     - 116.6 dB
+
+Every gain device keeps 6 UT or more, which the review asks for at 125 C. The crossings
+(fs, ff and ss at 3.0 V) are not run yet and are on the pending list.
+
+The same run prints the junction areas that the kit's MOS subcircuit computes when AS and AD
+are left at 0. They are nonzero for every device printed (M1 has AS 6.36 pm^2 and AD 4.56 pm^2,
+M4 has AS 26.7 pm^2, MP_L has AS and AD of 1.02 pm^2).
+
+Resistor matching
+-----------------
+
+Gain is one R1 unit against twenty R2 units, so its spread is about 1.02 times the sigma of one
+unit. The kit's rppd mismatch model gives 1.5 % on the sheet resistance for a unit area, so a
+2.4 um by 46 um unit (110 um^2) has a sigma of about 0.14 %. The 30 mismatch samples of the
+offset bench at tt (``signoff sim signoff/kokum_shunt.toml offset --corner tt``, schematic)
+give a gain sigma of 0.029 V/V, which is 0.146 % and agrees with the estimate. Mean and 3 sigma
+span 19.92 to 20.09 V/V against the 19.8 to 20.2 V/V of the project row ``gain_mismatch``.
+
+Design failures
+---------------
+
+Pair short of headroom at ff_hot
+   The first mirror (W/L of 5, gm/ID 6.8 and VSG 0.92 V at 27 C) left M1 and M2 at 3.5 UT at tt and 2.0 UT at
+   ff_hot with 1 mV across the shunt. A0 was still 94.5 dB, so no row failed, but the margin
+   was a third of what the review asks for. The mirror's VSG is what sets VDS of the pair, so
+   we widened M4, M5 and M6 to 128 um at 6 um (gm/ID 12 at 27 C). The margin is now 8.6 UT at
+   ff_hot, and phase margin at tt went from 64.5 to 61.8 degrees.
+
+Mirror fingers beyond the model's range
+   At 128 um with 8 fingers each finger was 16 um wide, beyond the 10 um a finger for which the
+   sg13_hv models are valid. The mirror now has 16 fingers of 8 um.
+
+Measures of a deck that runs twice
+   A deck with netlist ``.meas`` lines and a ``.control`` block that calls ``run`` ran its
+   analysis twice, and the ``.meas param`` lines then failed. Decks whose figures are measures have no ``.control`` block, and decks that loop
+   compute their figures with ``let``.
+
+Measure of an expression
+   ``.meas ... find`` with an expression in place of a node voltage stopped ngspice 45. The
+   decks measure node voltages and combine them with ``.meas param``.
+
+File names in a loop
+   In ``wrdata stability_v_$point.txt`` the loop variable was not expanded. A variable inside
+   a word must be written ``{$point}``.
+
+Zero-current state of the bias
+   The beta multiplier has a stable state with no current, and a DC operating point can land in
+   it. Every DC and AC deck sets ``.nodeset`` on VBN (0.9 V) and VBC (1.2 V) near the live
+   state. Transient decks start from power-down and rely on the start-up circuit, which is what
+   the startup row judges.
+
+Start-up overshoot
+   On an EN edge the inject device pulls vbp low before VBN rises, and the bias bench at tt
+   (``make bias``) shows the unit current overshooting to about 3.7 times its final value. The
+   inject device is a weak 0.3 um by 6 um NMOS to limit this. The wakeup row still settles in
+   1.8 us at tt. The overshoot is not judged by any row and is left as it is for now.
+
+Parallel runs of one bench
+   Two ``make op`` runs at different corners shared the default run folder, and the second
+   stopped. Each corner now has its own folder (``build/signoff/op_CORNER``).
+
+Continuous integration
+----------------------
+
+The CI time is measured on a clean clone by ``.ci/run``, which runs the project's tests and
+``signoff run`` on the channel configuration at tt, ss_cold and ff_hot.
