@@ -28,64 +28,64 @@ ff_hot (3.6 V, 125 C), schematic.
      - A0
    * - tt
      - 1 mV
-     - 9.7
-     - 9.7
+     - 8.7
+     - 8.7
      - 23.9
      - 19.7
      - 9.1
      - 71
-     - 113.8 dB
+     - 114.1 dB
    * - tt
      - 10 mV
-     - 10.0
-     - 10.0
+     - 9.0
+     - 9.0
      - 23.9
      - 27.3
      - 9.1
      - 64
-     - 114.4 dB
+     - 115.0 dB
    * - tt
      - 100 mV
-     - 12.9
-     - 12.9
+     - 11.9
+     - 11.9
      - 23.9
-     - 50.8
+     - 50.7
      - 9.0
      - 40
-     - 115.0 dB
+     - 116.0 dB
    * - ss_cold
      - 1 mV
-     - 9.9
-     - 10.0
+     - 8.9
+     - 9.0
      - 37.1
-     - 15.2
-     - 9.7
-     - 96
-     - 112.9 dB
+     - 22.8
+     - 9.6
+     - 88
+     - 113.1 dB
    * - ff_hot
      - 1 mV
-     - 8.6
-     - 8.6
+     - 7.6
+     - 7.6
      - 13.0
      - 8.1
      - 9.4
      - 59
-     - 111.8 dB
+     - 111.0 dB
    * - ff_hot
      - 100 mV
-     - 11.0
-     - 11.0
+     - 10.0
+     - 10.0
      - 13.0
      - 35.9
      - 9.4
      - 31
-     - 116.6 dB
+     - 117.4 dB
 
 Every gain device keeps 6 UT or more, which the review asks for at 125 C. The crossings
 (fs, ff and ss at 3.0 V) are not run yet and are on the pending list.
 
 The same run prints the junction areas that the kit's MOS subcircuit computes when AS and AD
-are left at 0. They are nonzero for every device printed (M1 has AS 6.36 pm^2 and AD 4.56 pm^2,
+are left at 0. They are nonzero for every device printed (M1 has AS and AD of 8.8 pm^2,
 M4 has AS 26.7 pm^2, MP_L has AS and AD of 1.02 pm^2).
 
 Resistor matching
@@ -105,8 +105,19 @@ Pair short of headroom at ff_hot
    The first mirror (W/L of 5, gm/ID 6.8 and VSG 0.92 V at 27 C) left M1 and M2 at 3.5 UT at tt and 2.0 UT at
    ff_hot with 1 mV across the shunt. A0 was still 94.5 dB, so no row failed, but the margin
    was a third of what the review asks for. The mirror's VSG is what sets VDS of the pair, so
-   we widened M4, M5 and M6 to 128 um at 6 um (gm/ID 12 at 27 C). The margin is now 8.6 UT at
+   we widened M4, M5 and M6 to 128 um at 6 um (gm/ID 12 at 27 C). The margin rose to 8.6 UT at
    ff_hot, and phase margin at tt went from 64.5 to 61.8 degrees.
+
+Mirror wider than the pair
+   With the pair at 24 um by 10 um a unit (W/L 9.6 a side, gm/ID 14) the widened mirror had
+   the larger W/L (21), against the specification's technique of a mirror at larger overdrive
+   and smaller W/L than the pair, and gm4/gm1 was 0.86. The pair units are now 40 um by 6 um
+   (W/L 27 a side, gm/ID 19 at 27 C) at the same 960 um^2, so gm4/gm1 is 0.62 and the mirror's
+   share of the offset falls from 0.20 to 0.14 mV. The pair's VGS fell by 60 mV, so M1 and M2
+   keep 7.6 UT at ff_hot. The larger gm1 raised the loop's unity-gain frequency and phase
+   margin at ff_hot fell to 53 degrees, so Cc went from 1.9 pF to 2.4 pF, which gives 59.5
+   degrees at ff_hot and 694 kHz of bandwidth at tt (``signoff sim`` of the stability and
+   bandwidth benches, schematic).
 
 Mirror fingers beyond the model's range
    At 128 um with 8 fingers each finger was 16 um wide, beyond the 10 um a finger for which the
@@ -135,7 +146,7 @@ Start-up overshoot
    On an EN edge the inject device pulls vbp low before VBN rises, and the bias bench at tt
    (``make bias``) shows the unit current overshooting to about 3.7 times its final value. The
    inject device is a weak 0.3 um by 6 um NMOS to limit this. The wakeup row still settles in
-   1.8 us at tt. The overshoot is not judged by any row and is left as it is for now.
+   1.6 us at tt (wakeup bench, schematic). The overshoot is not judged by any row and is left as it is for now.
 
 Parallel runs of one bench
    Two ``make op`` runs at different corners shared the default run folder, and the second

@@ -34,8 +34,8 @@ the row says so.
    * - R3
      - Mirror headroom binds hot and at low rail (VSG4 against the pair's body-raised VTH).
      - serious
-     - Headroom rule of 6 UT, met with the pair at gm/ID 14 and the mirror at gm/ID 12
-       (W/L of 21). ``make op`` gives 8.6 UT or more for M1 and M2 at all three corners.
+     - Headroom rule of 6 UT, met with the pair at gm/ID 19 (W/L 27 a side) and the mirror at
+       gm/ID 12 (W/L 21). ``make op`` gives 7.6 UT or more for M1 and M2 at all three corners.
      - ``make op`` (typical result in the design notes), rows ``rejection_dc`` and ``gain``
        at ff_hot. Crossings belong to the next stage.
    * - R4
@@ -70,7 +70,8 @@ the row says so.
    * - R9
      - The offset margin sat inside the scatter of 30 samples.
      - moderate
-     - Pair of 960 um^2 a side in four separate units, mirror at its final size.
+     - Pair of 960 um^2 a side in four separate units, mirror of smaller W/L than the pair
+       (gm4/gm1 0.62), sigma(Vos) of 0.35 mV by the offset equation.
      - Row ``offset``. The 300-sample run belongs to the next stage.
    * - R10
      - Wake-up grows as 1/Vsense at the low end.
