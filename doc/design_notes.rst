@@ -55,22 +55,22 @@ ff_hot (3.6 V, 125 C), schematic.
      - 116.0 dB
    * - ss_cold
      - 1 mV
-     - 8.9
      - 9.0
-     - 37.1
-     - 22.8
+     - 9.0
+     - 37.2
+     - 33.2
      - 9.6
-     - 88
-     - 113.1 dB
+     - 78
+     - 113.7 dB
    * - ff_hot
      - 1 mV
      - 7.6
      - 7.6
      - 13.0
-     - 8.1
+     - 8.2
      - 9.4
      - 59
-     - 111.0 dB
+     - 111.1 dB
    * - ff_hot
      - 100 mV
      - 10.0
@@ -138,9 +138,23 @@ File names in a loop
 
 Zero-current state of the bias
    The beta multiplier has a stable state with no current, and a DC operating point can land in
-   it. Every DC and AC deck sets ``.nodeset`` on VBN (0.9 V) and VBC (1.2 V) near the live
-   state. Transient decks start from power-down and rely on the start-up circuit, which is what
-   the startup row judges.
+   it. Every DC and AC deck sets ``.nodeset`` on VBN (0.92 V) and VBC (1.57 V), the live
+   values at tt. Transient decks start from power-down and rely on the start-up circuit, which
+   is what the startup row judges.
+
+Operating point at ss_cold
+   With nodesets on VBN and VBC alone (VBC then at 1.2 V, against 1.50 to 1.81 V live) the
+   direct Newton solve failed at ss_cold in the gain, rejection, bandwidth, stability, noise
+   and ripple decks. Gmin and source stepping failed too, since they let the bias fall into its
+   zero-current state, and ngspice took its transient operating point, which runs for 10 us.
+   At 1 mV the loop had not settled by then: the linearity deck read 30 uV at its first point
+   and gave an INL of 0.96 %FS, where a 200 us transient from the same state settles at
+   20.003 mV. Starting the loop node alone near its live value did not help; Newton converged
+   for scattered guesses only. With the gain stage's input X also started 0.8 V below the rail,
+   and the loop node at the rail less MP_L's VSG at the deck's first point (0.80 + 0.65
+   sqrt(Vsense/100 mV) V), every deck converges directly at tt, ss_cold and ff_hot, with no
+   transient operating point. The ss_cold row of the table above was taken again after the fix:
+   M6 had read 22.8 UT at 1 mV from an unsettled point and reads 33.2 UT.
 
 Start-up overshoot
    On an EN edge the inject device pulls vbp low before VBN rises, and the bias bench at tt
