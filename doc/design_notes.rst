@@ -171,3 +171,7 @@ Continuous integration
 
 The CI time is measured on a clean clone by ``.ci/run``, which runs the project's tests and
 ``signoff run`` on the channel configuration at tt, ss_cold and ff_hot.
+
+The run of commit ffef1f8 printed a CI time of 32 s for ``make test`` (the gm/ID tables, 132
+tests and ``signoff run``), and 38 s in all with the package installs. Its ``signoff run`` ended
+in SIGNOFF OPEN with every row met except the model's, which is not measured yet.
