@@ -13,9 +13,12 @@ setup:
 
 # MAIN JOB
 # Every bench of the channel at the typical corner, schematic, with each row's verdict
+# A pipe would hide the status of signoff, so each bench's output goes to a file first.
 typical: setup
+	@mkdir -p build
 	@for bench in $(ROW_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt > build/typical_$$bench.txt 2>&1 || { cat build/typical_$$bench.txt; exit 1; }; \
+		grep -v '^Not a sign-off' build/typical_$$bench.txt; \
 	done
 
 # TESTS AND SIGN-OFF

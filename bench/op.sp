@@ -1,6 +1,7 @@
 * Kokum-Shunt operating point: saturation margins of the gain devices and A0 at 1, 10 and 100 mV
 .include ../circuit/ks_channel.spice
 .include fixture.spice
+.include start.spice
 
 .param vs=10m
 
@@ -14,12 +15,6 @@ XDUT vrail rsp rsn vout en 0 ks_channel
 
 * Thermal voltage at the run's temperature
 BUT ut 0 V=8.617333e-5*(temper+273.15)
-
-* The beta multiplier has a zero-current state, so the operating point is started near the live one.
-* At ss_cold Newton converges only when the gain stage's input X and the loop node also start near
-* their live values: X about 0.8 V below the rail, the loop node at the rail less MP_L's VSG at
-* the point vs, 0.80 + 0.65*sqrt(Vsense/100 mV) V, measured 0.47 to 1.49 V over the corners.
-.nodeset v(xdut.vbn)=0.92 v(xdut.vbc)=1.57 v(xdut.loop)={vdd-0.80-0.65*sqrt(vs/0.1)} v(xdut.xcore.xamp.x)={vdd-0.80}
 
 .control
 * JUNCTION AREAS

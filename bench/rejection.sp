@@ -14,11 +14,7 @@ XDUT vrail rsp rsn vout en 0 ks_channel
 * Input-referred error of the channel
 BERR err 0 V=v(vout)/20-(v(rsp)-v(rsn))
 
-* The beta multiplier has a zero-current state, so the operating point is started near the live one.
-* At ss_cold Newton converges only when the gain stage's input X and the loop node also start near
-* their live values: X about 0.8 V below the rail, the loop node at the rail less MP_L's VSG at
-* 50 mV, 0.80 + 0.65*sqrt(Vsense/100 mV) V, measured 0.47 to 1.49 V over the corners.
-* The sweep starts at a 3.0 V rail whatever the corner.
+* Operating-point start as in start.spice, for the sweep's first point at a 3.0 V rail
 .nodeset v(xdut.vbn)=0.92 v(xdut.vbc)=1.57 v(xdut.loop)=1.74 v(xdut.xcore.xamp.x)=2.20
 .options reltol=1e-6
 .dc VRAILSET 3.0025 3.6025 10m

@@ -20,10 +20,7 @@ XCORE vrail rsp rsn vout amp gate vbn vbc pd pdb 0 ks_core
 VPROBE amp gate DC 0 AC {vac}
 IPROBE 0 amp DC 0 AC {iac}
 
-* The beta multiplier has a zero-current state, so the operating point is started near the live one.
-* At ss_cold Newton converges only when the gain stage's input X and the loop node also start near
-* their live values: X about 0.8 V below the rail, the loop node at the rail less MP_L's VSG at
-* the point vs, 0.80 + 0.65*sqrt(Vsense/100 mV) V, measured 0.47 to 1.49 V over the corners.
+* Operating-point start as in start.spice, for this deck's own node names
 .nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(vs/0.1)} v(xcore.xamp.x)={vdd-0.80}
 
 .control

@@ -101,12 +101,15 @@ span 19.92 to 20.09 V/V against the 19.8 to 20.2 V/V of the project row ``gain_m
 Design failures
 ---------------
 
+The figures of each failure come from the schematic, from ``make op`` and ``signoff sim`` runs
+of the bench named, before and after the fix.
+
 Pair short of headroom at ff_hot
    The first mirror (W/L of 5, gm/ID 6.8 and VSG 0.92 V at 27 C) left M1 and M2 at 3.5 UT at tt and 2.0 UT at
-   ff_hot with 1 mV across the shunt. A0 was still 94.5 dB, so no row failed, but the margin
+   ff_hot with 1 mV across the shunt (``make op``). A0 was still 94.5 dB, so no row failed, but the margin
    was a third of what the review asks for. The mirror's VSG is what sets VDS of the pair, so
    we widened M4, M5 and M6 to 128 um at 6 um (gm/ID 12 at 27 C). The margin rose to 8.6 UT at
-   ff_hot, and phase margin at tt went from 64.5 to 61.8 degrees.
+   ff_hot, and phase margin at tt went from 64.5 to 61.8 degrees (stability bench).
 
 Mirror wider than the pair
    With the pair at 24 um by 10 um a unit (W/L 9.6 a side, gm/ID 14) the widened mirror had
@@ -114,7 +117,7 @@ Mirror wider than the pair
    and smaller W/L than the pair, and gm4/gm1 was 0.86. The pair units are now 40 um by 6 um
    (W/L 27 a side, gm/ID 19 at 27 C) at the same 960 um^2, so gm4/gm1 is 0.62 and the mirror's
    share of the offset falls from 0.20 to 0.14 mV. The pair's VGS fell by 60 mV, so M1 and M2
-   keep 7.6 UT at ff_hot. The larger gm1 raised the loop's unity-gain frequency and phase
+   keep 7.6 UT at ff_hot (``make op``). The larger gm1 raised the loop's unity-gain frequency and phase
    margin at ff_hot fell to 53 degrees, so Cc went from 1.9 pF to 2.4 pF, which gives 59.5
    degrees at ff_hot and 694 kHz of bandwidth at tt (``signoff sim`` of the stability and
    bandwidth benches, schematic).
@@ -147,14 +150,23 @@ Operating point at ss_cold
    direct Newton solve failed at ss_cold in the gain, rejection, bandwidth, stability, noise
    and ripple decks. Gmin and source stepping failed too, since they let the bias fall into its
    zero-current state, and ngspice took its transient operating point, which runs for 10 us.
-   At 1 mV the loop had not settled by then: the linearity deck read 30 uV at its first point
-   and gave an INL of 0.96 %FS, where a 200 us transient from the same state settles at
-   20.003 mV. Starting the loop node alone near its live value did not help; Newton converged
-   for scattered guesses only. With the gain stage's input X also started 0.8 V below the rail,
-   and the loop node at the rail less MP_L's VSG at the deck's first point (0.80 + 0.65
-   sqrt(Vsense/100 mV) V), every deck converges directly at tt, ss_cold and ff_hot, with no
-   transient operating point. The ss_cold row of the table above was taken again after the fix:
-   M6 had read 22.8 UT at 1 mV from an unsettled point and reads 33.2 UT.
+   A nodeset on the loop node as well (0.85 V below the rail) sent the linearity deck into the
+   same fallback. At 1 mV the loop had not settled within the 10 us, so the linearity bench at
+   ss_cold read 30 uV at its first point and gave an INL of 0.96 %FS. A 200 us transient of the
+   same deck in ngspice, from the same state, settles at 20.003 mV. Newton converged for
+   scattered loop-node guesses only. With the gain stage's input X also started 0.8 V below the
+   rail, and the loop node at the rail less MP_L's VSG at the deck's first point (0.80 + 0.65
+   sqrt(Vsense/100 mV) V), every deck solves its operating point directly. This was checked
+   with ``signoff sim`` of each bench at ss_cold, and the CI run names no transient operating
+   point at any corner. The ss_cold row of the table above was taken again with ``make op``
+   after the fix. M6 had read 22.8 UT at 1 mV from an unsettled point and reads 33.2 UT. The
+   start values are kept once, in bench/start.spice. The rejection and stability decks set
+   their own, for a 3.0 V first point and for their own node names.
+
+Main job status behind a pipe
+   ``make`` piped each bench's output through ``grep``, so the target took grep's status and
+   a bench that stopped would not have stopped the job. Each bench's output now goes to a file
+   under build/ first, and the job ends on the first bench that fails.
 
 Start-up overshoot
    On an EN edge the inject device pulls vbp low before VBN rises, and the bias bench at tt

@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, against the specification and the locked
-limits, by working concrete cases through it by hand. A second reading of the plan later added
-case S1. The table keeps each fault with the fix that went into the plan and the test or run that
+Before any circuit was drawn, concrete cases were worked through the plan's equations against
+the specification and the locked limits. A second reading of the plan added case S1. The table keeps each fault with the fix that went into the plan and the test or run that
 covers it now. Where that test belongs to later work (corners and crossings, layout, the model),
 the row says so.
 
