@@ -1,10 +1,14 @@
-# Start-up figures from the three transients of startup.sp; the row takes the worse of the EN edge and the 1 us ramp.
+# Start-up figures from the tail current of the three transients of startup.sp; the row takes the worse of the EN edge and the 1 us ramp.
 set -euo pipefail
-measure="python3 tools/measure.py startup --signal i(v.xboard.vs_vrail) --tolerance 0.1 --window 1e-6 --min-final 5e-6"
 
-edge=$($measure "$SIGNOFF_DIR/startup_en.txt" --trigger 'v(enn)' --level 0.5 --name t_start_en_us)
-ramp=$($measure "$SIGNOFF_DIR/startup_ramp.txt" --start 1e-6 --name t_start_ramp_us)
-slow=$($measure "$SIGNOFF_DIR/startup_slow.txt" --start 1e-6 --name t_start_slow_us)
+measure() {
+    python3 tools/measure.py startup --signal '@n.xdut.xcore.xamp.xm3_1.nsg13_hv_nmos[ids]' \
+        --tolerance 0.1 --window 1e-6 --min-final 0.5e-6 "$@"
+}
+
+edge=$(measure "$SIGNOFF_DIR/startup_en.txt" --trigger 'v(enn)' --level 0.5 --name t_start_en_us)
+ramp=$(measure "$SIGNOFF_DIR/startup_ramp.txt" --start 1e-6 --name t_start_ramp_us)
+slow=$(measure "$SIGNOFF_DIR/startup_slow.txt" --start 1e-6 --name t_start_slow_us)
 echo "$edge"
 echo "$ramp"
 echo "$slow"

@@ -163,6 +163,15 @@ Operating point at ss_cold
    start values are kept once, in bench/start.spice. The rejection and stability decks set
    their own, for a 3.0 V first point and for their own node names.
 
+Start-up timed on the rail current
+   The startup bench first timed the VRAIL pin current, which also holds the gain stage and
+   the bias branches, where the row is defined on the tail current. The bench now saves the
+   device current of one tail unit (the four are in parallel) and times that. The first try read
+   a flat trace and gave 0 us, because ngspice's ``reset`` clears the save list and a device
+   current that is not saved is read as its last value. The save now follows each ``reset``.
+   With the tail current, start-up at ss_cold falls from 1.00 us to 0.58 us (``signoff sim`` of
+   the startup bench, schematic), since the rail current had waited for the gain stage.
+
 Main job status behind a pipe
    ``make`` piped each bench's output through ``grep``, so the target took grep's status and
    a bench that stopped would not have stopped the job. Each bench's output now goes to a file

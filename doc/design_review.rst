@@ -53,7 +53,7 @@ the row says so.
      - serious
      - The judged ramp is 1 us long, timed from its start, beside an EN edge timed from EN at
        50 %. A 100 us ramp is printed beside them.
-     - Row ``startup`` at every corner, tests of ``measure.py startup`` (known delay, already
+     - Row ``startup`` at every corner, timed on the tail current, tests of ``measure.py startup`` (known delay, already
        settled, never settling, dead bias).
    * - R7
      - A 50 mOhm rail source moved the pins with the load.
