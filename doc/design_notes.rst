@@ -193,6 +193,8 @@ Continuous integration
 The CI time is measured on a clean clone by ``.ci/run``, which runs the project's tests and
 ``signoff run`` on the channel configuration at tt, ss_cold and ff_hot.
 
-The run of commit ffef1f8 printed a CI time of 32 s for ``make test`` (the gm/ID tables, 132
-tests and ``signoff run``), and 38 s in all with the package installs. Its ``signoff run`` ended
-in SIGNOFF OPEN with every row met except the model's, which is not measured yet.
+The run of commit dc81ae6, in a clone outside the project's tree, printed a CI time of 29 s
+for ``make test`` (the gm/ID tables, 132 tests and ``signoff run``), and 32 s in all with the
+package installs. Its ``signoff run`` ended in SIGNOFF OPEN with every row met except the
+model's, which is not measured yet. With no locked limits beside that clone it compared no
+lock, and ``signoff lock`` in the project's own tree gives LOCK PASS.

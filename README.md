@@ -54,7 +54,7 @@ mirror and a cascoded tail, followed by a Miller-compensated PMOS common-source 
 
 ## Results
 
-The table is spec/table.md of the CI run of commit ffef1f8 on a clean clone (`make test`,
+The table is spec/table.md of the CI run of commit dc81ae6 on a clean clone (`make test`,
 which ends in `signoff run signoff/kokum_shunt.toml`). Every figure comes from the schematic
 with estimated wire loads, as nothing is drawn or extracted yet. The first row is the typical
 corner alone (tt, 3.3 V, 27 C). The other rows give the worst of tt, ss_cold (3.0 V, -40 C) and
@@ -68,7 +68,7 @@ that row is on the pending list.
 | channel output error at 10, 50, 90 mV, typical | at most 1 | 0.0033464 | %FS | tt | 0.0033464 | 0.0033464 | met on the schematic |
 | channel output error at 10, 50, 90 mV, every corner | at most 1 | 0.01201 | %FS | ff_hot | 0.00086303 | 0.01201 | met on the schematic |
 | gain, slope from 10 to 90 mV, at both ends of the rail | at least 19.8, at most 20.2 | 19.997 | V/V | ss_cold vdd=3.6 | 19.997 | 20 | met on the schematic |
-| nonlinearity from 1 to 100 mV, no mismatch | at most 0.1 | 0.0050041 | %FS | ff_hot | 0.00049832 | 0.0050041 | met on the schematic |
+| nonlinearity from 1 to 100 mV, no mismatch | at most 0.1 | 0.0050041 | %FS | ff_hot | 0.00049831 | 0.0050041 | met on the schematic |
 | untrimmed input offset, mean and 3 sigma | at least -2, at most 2 | 1.2154 | mV | tt, 3sigma of 30 samples | -0.89675 | 1.2154 | met on the schematic |
 | DC rejection of the rail, 3.0 to 3.6 V, at 50 mV | at least 70 | 127.72 | dB | ss_cold | 127.72 | 131.49 | met on the schematic |
 | -3 dB bandwidth at 50 mV into 2 pF | at least 300 | 614.34 | kHz | ss_cold | 614.34 | 779.15 | met on the schematic |
@@ -76,7 +76,7 @@ that row is on the pending list.
 | rail current at 100 mV, signal current included | at most 80 | 42.501 | uA | tt | 42.501 | 42.501 | met on the schematic |
 | rail current powered down, fast corner at 125 C | at most 200 | 1.3232 | nA | ff_hot | 1.3232 | 1.3232 | met on the schematic |
 | loop phase margin, worst of 1, 50 and 100 mV | at least 45 | 59.537 | deg | ff_hot | 59.537 | 66.427 | met on the schematic |
-| bias start-up from EN and from a rail ramp | at most 5 | 1.0005 | us | ss_cold | 0.57773 | 1.0005 | met on the schematic |
+| bias start-up from EN and from a rail ramp | at most 5 | 0.61552 | us | ff_hot | 0.57578 | 0.61552 | met on the schematic |
 | model against transistors at 50 mV | at most 0.2 |  | %FS |  |  |  | not measured |
 | input noise, 10 Hz to 100 kHz, from .noise | at most 30 | 8.6424 | uVrms | ff_hot | 7.3694 | 8.6424 | met on the schematic (stretch) |
 | rail rejection at 100 kHz, at 50 mV | at least 40 | 51.892 | dB | ss_cold | 51.892 | 53.547 | met on the schematic (stretch) |
