@@ -142,6 +142,33 @@ def test_settle_truncated_waveform_fails(tmp_path, capsys):
     assert_fails(*settle(capsys, path))
 
 
+@pytest.mark.parametrize("tau", [10e-6, 4e-6])
+def test_settle_creeping_record_fails(tmp_path, capsys, tau):
+    time = np.arange(0, 22001) * NS
+    trigger = 1e-6 + 5 * NS
+    vout = np.where(time > trigger, 1 - np.exp(-(time - trigger) / tau), 0.0)
+    path = write_wrdata(tmp_path / "creep.txt", {"time": time, "v(vout)": vout, "v(en)": edge(time, 1e-6)})
+    assert_fails(*settle(capsys, path))
+
+
+def test_settle_slow_but_flat_record_passes(tmp_path, capsys):
+    time = np.arange(0, 22001) * NS
+    trigger = 1e-6 + 5 * NS
+    tau = 1.5e-6
+    vout = np.where(time > trigger, 1 - np.exp(-(time - trigger) / tau), 0.0)
+    path = write_wrdata(tmp_path / "slow.txt", {"time": time, "v(vout)": vout, "v(en)": edge(time, 1e-6)})
+    code, out, err = settle(capsys, path)
+    assert code == 0, err
+    assert figures(out)["t_settle_us"] == pytest.approx(tau * math.log(200) * 1e6, rel=1e-2)
+
+
+def test_settle_record_shorter_than_two_windows_fails(tmp_path, capsys):
+    time = np.arange(0, 1801) * NS
+    columns = {"time": time, "v(vout)": np.full_like(time, 1.2), "v(en)": edge(time, 0.2e-6)}
+    path = write_wrdata(tmp_path / "short.txt", columns)
+    assert_fails(*settle(capsys, path))
+
+
 def test_settle_without_trigger_fails(tmp_path, capsys):
     time = np.arange(0, 5001) * NS
     columns = {"time": time, "v(vout)": np.ones_like(time), "v(en)": np.zeros_like(time)}

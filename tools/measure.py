@@ -78,11 +78,12 @@ def rising_crossing(time, trace, level):
     return cross(time[index], trace[index], time[index + 1], trace[index + 1], level)
 
 
-def window_mean(time, signal, window):
-    start = time[-1] - window
-    later = time > start
-    t = np.concatenate(([start], time[later]))
-    y = np.concatenate(([np.interp(start, time, signal)], signal[later]))
+def window_mean(time, signal, window, end=None):
+    end = time[-1] if end is None else end
+    start = end - window
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    y = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(end, time, signal)]))
     return np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)) / window
 
 
@@ -103,6 +104,13 @@ def settle_time(time, signal, start, band, window, magnitude=False):
     tail = signal[time >= time[-1] - window]
     if np.any((tail < low) | (tail > high)):
         raise MeasureError(f"not settled: the final {window} s leave the band {low:.6g} to {high:.6g}")
+
+    # A slow creep stays inside the band over one window, so the window before must agree too.
+    if time[0] > time[-1] - 2 * window:
+        raise MeasureError(f"record shorter than two final windows of {window} s")
+    before = window_mean(time, signal, window, end=time[-1] - window)
+    if abs(before - final) > band * final / 4:
+        raise MeasureError(f"still creeping: the last two windows differ by {100 * abs(before - final) / final:.3g} %")
 
     later = time > start
     t = np.concatenate(([start], time[later]))
