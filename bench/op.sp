@@ -24,7 +24,7 @@ let m1_as = @n.xdut.xcore.xamp.xm1a.nsg13_hv_nmos[as]
 let m1_ad = @n.xdut.xcore.xamp.xm1a.nsg13_hv_nmos[ad]
 let m4_as = @n.xdut.xcore.xamp.xm4.nsg13_hv_pmos[as]
 let m4_ad = @n.xdut.xcore.xamp.xm4.nsg13_hv_pmos[ad]
-let m6_ad = @n.xdut.xcore.xamp.xm6.nsg13_hv_pmos[ad]
+let m6_ad = @n.xdut.xcore.xamp.xm6a.nsg13_hv_pmos[ad]
 let m7c_ad = @n.xdut.xcore.xamp.xm7c_1.nsg13_hv_nmos[ad]
 let mpl_as = @n.xdut.xcore.xmpl.nsg13_hv_pmos[as]
 let mpl_ad = @n.xdut.xcore.xmpl.nsg13_hv_pmos[ad]
@@ -44,7 +44,7 @@ foreach point 0.001 0.01 0.1
   let m2_margin_ut = m2_margin_mv/1000/v(ut)
   let m5_margin_mv = (@n.xdut.xcore.xamp.xm5.nsg13_hv_pmos[vds] - @n.xdut.xcore.xamp.xm5.nsg13_hv_pmos[vdss])*1000
   let m5_margin_ut = m5_margin_mv/1000/v(ut)
-  let m6_margin_mv = (@n.xdut.xcore.xamp.xm6.nsg13_hv_pmos[vds] - @n.xdut.xcore.xamp.xm6.nsg13_hv_pmos[vdss])*1000
+  let m6_margin_mv = (@n.xdut.xcore.xamp.xm6a.nsg13_hv_pmos[vds] - @n.xdut.xcore.xamp.xm6a.nsg13_hv_pmos[vdss])*1000
   let m6_margin_ut = m6_margin_mv/1000/v(ut)
   let m7c_margin_mv = (@n.xdut.xcore.xamp.xm7c_1.nsg13_hv_nmos[vds] - @n.xdut.xcore.xamp.xm7c_1.nsg13_hv_nmos[vdss])*1000
   let m7c_margin_ut = m7c_margin_mv/1000/v(ut)

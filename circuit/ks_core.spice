@@ -11,9 +11,5 @@ XRNET RSP SUM VOUT VSS ks_rnet
 * At 0.2 uA (0.067 A/m) gm/ID is 18 S/A and VSG 0.65 V, still above the gain stage's headroom.
 XMPL VOUT GATE SUM VRAIL sg13_hv_pmos w=3u l=1u ng=1
 
-* WIRE LOADS
-XCW_SUM SUM VSS cparasitic c=20f
-XCW_GATE GATE VSS cparasitic c=5f
-XCW_VOUT VOUT VSS cparasitic c=20f
 
 .ends ks_core
