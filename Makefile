@@ -1,10 +1,12 @@
 CONFIG := signoff/kokum_shunt.toml
+MARGIN := signoff/kokum_shunt_margin.toml
+CROSSINGS := signoff/crossings/kokum_shunt_crossings.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-ROW_BENCHES := channel gain linearity offset rejection bandwidth wakeup supply powerdown stability startup noise ripple
+ROW_BENCHES := channel gain linearity offset rejection bandwidth wakeup supply powerdown stability startup railstart step noise ripple
 
-.PHONY: all typical setup test gmid op bias signoff $(addprefix bench-,$(ROW_BENCHES))
+.PHONY: all typical setup test gmid op bias signoff layout layout-png $(addprefix bench-,$(ROW_BENCHES))
 
 all: typical
 
@@ -22,7 +24,7 @@ typical: setup
 	done
 
 # TESTS AND SIGN-OFF
-test: setup gmid
+test: setup gmid layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
@@ -31,6 +33,11 @@ test: setup gmid
 
 signoff:
 	signoff run $(CONFIG)
+
+# LU.B AND WIDE-LINE SPACE ON THE DRAWN CORE
+.PHONY: rules
+rules:
+	$(PYTHON) tools/kit_rules.py build/layout/ks_core.gds --cell ks_core
 
 # SIZING TABLES
 gmid:
@@ -43,8 +50,48 @@ $(addprefix bench-,$(ROW_BENCHES)):
 # VDS - VDSsat of the gain devices and A0 at 1, 10 and 100 mV
 op:
 	@mkdir -p build
-	signoff sim $(CONFIG) op --corner $(CORNER) --schematic --out build/signoff/op_$(CORNER) > build/op_$(CORNER).txt || (cat build/op_$(CORNER).txt; exit 1)
+	signoff sim $(MARGIN) op --corner $(CORNER) --out build/signoff/op_$(CORNER) > build/op_$(CORNER).txt || (cat build/op_$(CORNER).txt; exit 1)
 	@grep -hE '^(point|vrail_pin|m[0-9a-z]*_(margin|as|ad)|a0_db)' build/signoff/op_$(CORNER)/spec/op/$(CORNER)/run.log
 
 bias:
 	signoff sim $(CONFIG) bias --corner $(CORNER)
+
+# DRAWN CORE
+layout:
+	$(PYTHON) layout/ks_core.py build/layout/ks_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/layout/ks_core.gds doc/ks_core_layout.png
+
+# RECORDS OUTSIDE CI
+# Each target keeps signoff's table in its own folder and prints the rows, misses included.
+CROSSING_CORNERS := fs_cold,fs_hot,ff_3v0_hot,ss_3v0_hot,ss_cold_res_bcs,ff_hot_res_wcs,sf_cold,sf_hot
+RECORD_BENCHES := $(filter-out offset,$(ROW_BENCHES)) bias
+
+.PHONY: crossings offset-300 wakeup-sweep
+crossings:
+	@mkdir -p build
+	signoff sim $(CROSSINGS) $(RECORD_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings > build/crossings.txt 2>&1 || (tail -20 build/crossings.txt; exit 1)
+	signoff sim $(CROSSINGS) op --schematic --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings_op > build/crossings_op.txt 2>&1 || (tail -20 build/crossings_op.txt; exit 1)
+	@grep -h '^row' build/crossings.txt
+
+offset-300:
+	@mkdir -p build
+	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 4 --out build/signoff/offset_300 > build/offset_300.txt 2>&1 || (tail -20 build/offset_300.txt; exit 1)
+	@grep -h '^row\|mismatch' build/offset_300.txt
+
+wakeup-sweep:
+	@mkdir -p build
+	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at vs=1m,10m,50m,100m --at tend=102u -j 4 --out build/signoff/wakeup_sweep > build/wakeup_sweep.txt 2>&1 || (tail -20 build/wakeup_sweep.txt; exit 1)
+	@grep -h '^wakeup_sweep' build/wakeup_sweep.txt
+
+# EN THRESHOLDS
+# VT+ and VT- of the EN input at both ends of the rail on the skewed corners, against VIL 0.8 V and VIH 2.0 V
+EN_CORNERS := sf_cold,sf_hot,fs_cold,fs_hot
+
+.PHONY: en-sweep
+en-sweep:
+	@mkdir -p build
+	signoff sim $(CROSSINGS) enthreshold --corner $(EN_CORNERS) --at vdd=3.0,3.6 -j 2 --out build/signoff/en_sweep > build/en_sweep_run.txt 2>&1 || (tail -20 build/en_sweep_run.txt; exit 1)
+	@grep -h '^enthreshold' build/en_sweep_run.txt > build/en_sweep.txt
+	@cat build/en_sweep.txt

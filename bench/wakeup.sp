@@ -2,11 +2,11 @@
 .include ../circuit/ks_channel.spice
 .include fixture.spice
 
-.param ton=2u
+.param ton=2u vs=50m tend=22u
 
 * SOURCES
 VRAILSET railset 0 {vdd}
-VLOADSET loadset 0 PWL(0 0 1u 50m)
+VLOADSET loadset 0 PWL(0 0 1u {vs})
 VENSET enset 0 PWL(0 0 {ton} 0 {ton+10n} {ven})
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
@@ -14,12 +14,14 @@ XDUT vrail rsp rsn vout en 0 ks_channel
 
 * EN as a share of its driver's level, for the 50 % trigger
 BENN enn 0 V=v(en)/{ven}
+.csparam tend={tend}
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 22u
+tran 5n $&tend
 wrdata wakeup.txt v(enn) v(vout)
-meas tran vrail_pin avg v(vrail) from=21u to=22u
-meas tran vout_final avg v(vout) from=21u to=22u
+let tlast = tend - 1u
+meas tran vrail_pin avg v(vrail) from=$&tlast to=$&tend
+meas tran vout_final avg v(vout) from=$&tlast to=$&tend
 .endc
