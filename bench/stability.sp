@@ -20,8 +20,9 @@ XCORE vrail rsp rsn vout amp gate vbn vbc pd pdb 0 ks_core
 VPROBE amp gate DC 0 AC {vac}
 IPROBE 0 amp DC 0 AC {iac}
 
-* Operating-point start as in start.spice, for this deck's own node names
-.nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(vs/0.1)} v(xcore.xamp.x)={vdd-0.80}
+* Operating-point start as in start.spice, for this deck's own node names. Without the VBN and
+* VBC values the operating points at ff_hot and fs_hot fall back to gmin stepping.
+.nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(vs/0.1)}
 
 .control
 set wr_singlescale

@@ -1,6 +1,9 @@
 * OPERATING-POINT START
-* The beta multiplier has a zero-current state, so the operating point is started near the live one.
-* At ss_cold Newton converges only when X and the loop node also start near their live values.
-* X sits about 0.8 V below the rail. The loop node sits below the rail by MP_L's VSG at the deck's
-* first shunt voltage vs, 0.80 + 0.65*sqrt(vs/100 mV) V (0.47 to 1.49 V over the corners).
-.nodeset v(xdut.vbn)=0.92 v(xdut.vbc)=1.57 v(xdut.xcore.xamp.x)={vdd-0.80} v(xdut.loop)={vdd-0.80-0.65*sqrt(vs/0.1)}
+* The start-up finds the live bias at DC, so VBN and VBC need no start value to leave the
+* zero-current state. Their nodesets stay because with them Newton solves the AC decks directly
+* at ss_cold and ff_hot, where it otherwise falls back to gmin stepping.
+* X sits 0.44 to 0.74 V below the rail over the corners and starts 0.80 V below, which converged
+* best of the values tried. The loop node sits below the rail by MP_L's VSG at the deck's first
+* shunt voltage vs, about 0.80 + 0.65*sqrt(vs/100 mV) V. At fs_hot most decks still need gmin
+* stepping with any of these start values.
+.nodeset v(xdut.vbn)=0.92 v(xdut.vbc)=1.57 v(xdut.loop)={vdd-0.80-0.65*sqrt(vs/0.1)}

@@ -19,28 +19,29 @@ BENN enn 0 V=v(en)/{ven}
 set wr_singlescale
 set wr_vecnames
 
-* The tail's four units are in parallel, so one unit's device current is a quarter of it.
+* The bias unit XMN1 is the diode that the tail's units mirror. Its device current is read
+* in ks_bias, which stays a schematic when ks_core is simulated from its layout.
 * A reset clears the save list, so the unit is saved again before each run.
 
 * EN edge with the rail up
 alterparam ramp=0
 reset
-save v(enn) i(v.xboard.vs_vrail) @n.xdut.xcore.xamp.xm3_1.nsg13_hv_nmos[ids]
+save v(enn) i(v.xboard.vs_vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
 tran 5n 14u
-wrdata startup_en.txt v(enn) @n.xdut.xcore.xamp.xm3_1.nsg13_hv_nmos[ids] i(v.xboard.vs_vrail)
+wrdata startup_en.txt v(enn) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] i(v.xboard.vs_vrail)
 
 * 1 us rail ramp from 1 us
 alterparam ramp=1
 alterparam tramp=1u
 reset
-save v(enn) i(v.xboard.vs_vrail) @n.xdut.xcore.xamp.xm3_1.nsg13_hv_nmos[ids]
+save v(enn) i(v.xboard.vs_vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
 tran 5n 14u
-wrdata startup_ramp.txt v(enn) @n.xdut.xcore.xamp.xm3_1.nsg13_hv_nmos[ids] i(v.xboard.vs_vrail)
+wrdata startup_ramp.txt v(enn) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] i(v.xboard.vs_vrail)
 
 * 100 us rail ramp from 1 us, not judged
 alterparam tramp=100u
 reset
-save v(enn) i(v.xboard.vs_vrail) @n.xdut.xcore.xamp.xm3_1.nsg13_hv_nmos[ids]
+save v(enn) i(v.xboard.vs_vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
 tran 20n 115u
-wrdata startup_slow.txt v(enn) @n.xdut.xcore.xamp.xm3_1.nsg13_hv_nmos[ids] i(v.xboard.vs_vrail)
+wrdata startup_slow.txt v(enn) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] i(v.xboard.vs_vrail)
 .endc

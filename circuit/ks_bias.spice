@@ -10,7 +10,7 @@ XMB1P en_buf en_bar VRAIL VRAIL sg13_hv_pmos w=1u l=0.45u ng=1 ; minimum length,
 XMB1N en_buf en_bar VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum length
 XMB2P PD en_buf VRAIL VRAIL sg13_hv_pmos w=2u l=0.45u ng=1 ; PD drives switch gates here and in the core
 XMB2N PD en_buf VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; as XMB2P
-XMB3P PDB PD VRAIL VRAIL sg13_hv_pmos w=4u l=0.45u ng=1 ; kick capacitor, PDB rises in 0.3 ns
+XMB3P PDB PD VRAIL VRAIL sg13_hv_pmos w=4u l=0.45u ng=1 ; PDB drives the pull-ups of vbp and AMP
 XMB3N PDB PD VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; as XMB3P
 
 * BETA MULTIPLIER
@@ -50,18 +50,20 @@ XRC9 rc8 rc9 VSS rppd w=0.5u l=40u b=0 ; RC segment
 XRC10 rc9 VSS VSS rppd w=0.5u l=40u b=0 ; RC segment
 
 * START-UP
-* PDB lifts the start node through XCK on an EN edge, or as the rail ramps with EN high. The
-* inject device then pulls vbp low until VBN turns on XMSD, which empties the node again.
-XCK PDB start cap_cmim w=12u l=12u ; 216 fF against about 15 fF on start
-XMSI vbp start inject VSS sg13_hv_nmos w=0.3u l=6u ng=1 ; weak, overshoot on an EN edge about 3.7 times final
+* XMSP holds the start node high while VBC is dead, so the inject device pulls vbp down at DC
+* as well as on an EN edge. In power-down the node also sits at the rail, with XMSE and XMSD
+* off, so it draws no current and the inject device acts as soon as PDB rises.
+* It is one device, because a series stack of the same current cost the DC decks their
+* direct Newton solve.
+XMSP start VBC VRAIL VRAIL sg13_hv_pmos w=0.3u l=10u ng=1 ; VBC throttles it to 0.12 to 0.56 uA once the bias runs
+XMSI vbp start inject VSS sg13_hv_nmos w=0.3u l=6u ng=1 ; weak, limits the overshoot on an EN edge
 XMSE inject PDB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; enable, not limiting
-XMSD start VBN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ; empties the start node about 25 ns after VBN rises
+XMSD start VBN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 ; holds the start node below 10 mV against XMSP while the bias runs
 
 * POWER-DOWN
 XMQP vbp PDB VRAIL VRAIL sg13_hv_pmos w=1u l=0.45u ng=1 ; minimum length, never in a current path
 XMQN1 VBN PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; as XMQP
 XMQN2 VBC PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; as XMQP
-XMQN3 start PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; as XMQP
 
 * WIRE LOADS
 XCW1 en_bar VSS cparasitic c=3f

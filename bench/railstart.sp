@@ -1,0 +1,54 @@
+* Kokum-Shunt quasi-static start: rail swept from 0 V to the corner's rail with EN tied to it
+.include ../circuit/ks_channel.spice
+.include fixture.spice
+
+.csparam vdd={vdd}
+
+* SOURCES
+* No nodeset. Each point starts from the one before, so a dead bias would stay dead.
+* Steps of 1 mV keep ngspice's transient operating point, which solves a point afresh, to the
+* first 50 mV of the cold corners, where no device conducts yet. Coarser steps let it in higher up.
+VRAILSET railset 0 0
+VLOADSET loadset 0 50m
+
+XBOARD railset loadset railset vrail rsp rsn vout en 0 ks_board
+XDUT vrail rsp rsn vout en 0 ks_channel
+
+.control
+save v(railset) v(vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
+dc vrailset 0 $&vdd 1m
+
+* The sweep must end on the corner's rail, so its last point is the final value.
+let last = length(v(railset)) - 1
+let ibias = @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
+let ifinal = ibias[last]
+let vset_end = v(railset)[last]
+if abs(vset_end - vdd) > 1m
+  echo "railstart: the sweep ends at $&vset_end V, not at the rail"
+  quit 1
+end
+
+* BIAS UNIT AT 90 %
+* The first point at or above 90 % of the final current, then linear between it and the point before.
+let above = ibias ge 0.9 * ifinal
+let first = vecmin(vector(length(ibias)) + 1e9 * (1 - above))
+if first > last
+  echo "railstart: the bias current never reaches 90 % of its final value"
+  quit 1
+end
+let vpin = v(vrail)
+let v_start = vpin[first]
+if first > 0
+  let before = first - 1
+  let share = (0.9 * ifinal - ibias[before]) / (ibias[first] - ibias[before])
+  let v_start = vpin[before] + share * (vpin[first] - vpin[before])
+end
+let i_bias = ifinal * 1e6
+let vrail_pin = vpin[last]
+
+* FIGURES
+echo "v_start_v = $&v_start"
+echo "i_bias_ua = $&i_bias"
+echo "vrail_pin = $&vrail_pin"
+.endc
+.end
