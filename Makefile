@@ -14,9 +14,9 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # MAIN JOB
-# Every bench of the channel at the typical corner, schematic, with each row's verdict
+# Every bench of the channel at the typical corner, with ks_core extracted, and each row's verdict
 # A pipe would hide the status of signoff, so each bench's output goes to a file first.
-typical: setup
+typical: setup layout
 	@mkdir -p build
 	@for bench in $(ROW_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt > build/typical_$$bench.txt 2>&1 || { cat build/typical_$$bench.txt; exit 1; }; \
@@ -26,6 +26,7 @@ typical: setup
 # TESTS AND SIGN-OFF
 test: setup gmid layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) tools/kit_rules.py build/layout/ks_core.gds --cell ks_core
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -64,29 +65,36 @@ layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/layout/ks_core.gds doc/ks_core_layout.png
 
 # RECORDS OUTSIDE CI
-# Each target keeps signoff's table in its own folder and prints the rows, misses included.
+# Each target keeps signoff's output under build/ and prints the rows, misses included. A miss or
+# a failed run still ends the target with an error, after everything has run.
 CROSSING_CORNERS := fs_cold,fs_hot,ff_3v0_hot,ss_3v0_hot,ss_cold_res_bcs,ff_hot_res_wcs,sf_cold,sf_hot
 RECORD_BENCHES := $(filter-out offset,$(ROW_BENCHES)) bias
 
 .PHONY: crossings offset-300 wakeup-sweep
 crossings:
 	@mkdir -p build
-	signoff sim $(CROSSINGS) $(RECORD_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings > build/crossings.txt 2>&1 || (tail -20 build/crossings.txt; exit 1)
-	signoff sim $(CROSSINGS) op --schematic --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings_op > build/crossings_op.txt 2>&1 || (tail -20 build/crossings_op.txt; exit 1)
-	@grep -h '^row' build/crossings.txt
+	@status=0; \
+	signoff sim $(CROSSINGS) $(RECORD_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings > build/crossings.txt 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) op --schematic --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings_op > build/crossings_op.txt 2>&1 || status=1; \
+	grep -h '^row' build/crossings.txt; \
+	grep -hE '^op .*(m1|m2)_margin_ut' build/crossings_op.txt | sed -E 's/, (m[3-9]|mpl|a0).*//'; \
+	exit $$status
 
 offset-300:
 	@mkdir -p build
-	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 4 --out build/signoff/offset_300 > build/offset_300.txt 2>&1 || (tail -20 build/offset_300.txt; exit 1)
-	@grep -h '^row\|mismatch' build/offset_300.txt
+	@status=0; \
+	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 4 --out build/signoff/offset_300 > build/offset_300.txt 2>&1 || status=1; \
+	grep -h '^row\|mismatch' build/offset_300.txt; \
+	exit $$status
 
 wakeup-sweep:
 	@mkdir -p build
-	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at vs=1m,10m,50m,100m --at tend=102u -j 4 --out build/signoff/wakeup_sweep > build/wakeup_sweep.txt 2>&1 || (tail -20 build/wakeup_sweep.txt; exit 1)
-	@grep -h '^wakeup_sweep' build/wakeup_sweep.txt
+	@status=0; \
+	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at vs=1m,10m,50m,100m --at tend=102u -j 4 --out build/signoff/wakeup_sweep > build/wakeup_sweep.txt 2>&1 || status=1; \
+	grep -h '^wakeup_sweep' build/wakeup_sweep.txt; \
+	exit $$status
 
-# EN THRESHOLDS
-# VT+ and VT- of the EN input at both ends of the rail on the skewed corners, against VIL 0.8 V and VIH 2.0 V
+# EN thresholds on the skewed corners at both ends of the rail
 EN_CORNERS := sf_cold,sf_hot,fs_cold,fs_hot
 
 .PHONY: en-sweep

@@ -1,18 +1,21 @@
 Design notes
 ============
 
-Kokum-Shunt is a first cut in sg13_hv transistors, sized from the gm/ID tables that
-``make gmid`` builds. Every figure below comes from the schematic with estimated wire loads.
-Nothing is drawn yet.
+Kokum-Shunt is built in sg13_hv transistors, sized from the gm/ID tables that ``make gmid``
+builds. ks_core (the error amplifier, the resistor row and the loop device) is drawn by
+layout/ks_core.py and simulated from its Magic extraction in the channel's configuration.
+ks_bias has no layout yet and is simulated from its schematic. Each figure below names the run
+that made it and says whether ks_core was extracted or a schematic.
 
 Operating point
 ---------------
 
-``make op CORNER=tt`` prints VDS - VDSsat of the gain devices, in thermal voltages, and the
+``make op CORNER=...`` prints VDS - VDSsat of the gain devices, in thermal voltages, and the
 amplifier's A0 at three shunt voltages. The margin uses the PSP model's own VDSsat. A0 is the
 output at AMP over the amplifier's input difference (RSN against SUM) at 10 Hz with the loop
-closed. The runs were made with ``make op`` at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and
-ff_hot (3.6 V, 125 C), schematic.
+closed. The print probes devices inside ks_core, so it runs in signoff/kokum_shunt_margin.toml,
+where ks_core is a schematic. The table comes from ``make op`` at the four corners of the
+channel (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C, fs_hot 3.0 V 125 C).
 
 .. list-table:: VDS - VDSsat in UT and A0, schematic
    :header-rows: 1
@@ -28,65 +31,84 @@ ff_hot (3.6 V, 125 C), schematic.
      - A0
    * - tt
      - 1 mV
-     - 8.7
-     - 8.7
-     - 23.9
+     - 12.2
+     - 12.2
      - 19.7
+     - 21.0
      - 9.1
      - 71
-     - 114.1 dB
-   * - tt
-     - 10 mV
-     - 9.0
-     - 9.0
-     - 23.9
-     - 27.3
-     - 9.1
-     - 64
-     - 115.0 dB
+     - 112.7 dB
    * - tt
      - 100 mV
-     - 11.9
-     - 11.9
-     - 23.9
-     - 50.7
+     - 15.4
+     - 15.4
+     - 19.7
+     - 52.0
      - 9.0
      - 40
-     - 116.0 dB
+     - 116.3 dB
    * - ss_cold
      - 1 mV
-     - 9.0
-     - 9.0
-     - 37.2
-     - 33.2
+     - 12.5
+     - 12.5
+     - 32.8
+     - 34.5
      - 9.6
      - 78
-     - 113.7 dB
+     - 114.1 dB
+   * - ss_cold
+     - 100 mV
+     - 16.6
+     - 16.6
+     - 32.8
+     - 69.7
+     - 9.5
+     - 42
+     - 116.1 dB
    * - ff_hot
      - 1 mV
-     - 7.6
-     - 7.6
-     - 13.0
-     - 8.2
+     - 11.3
+     - 11.3
+     - 8.7
+     - 9.5
      - 9.4
      - 59
-     - 111.1 dB
+     - 108.1 dB
    * - ff_hot
      - 100 mV
-     - 10.0
-     - 10.0
-     - 13.0
-     - 35.9
+     - 13.7
+     - 13.7
+     - 8.7
+     - 37.3
      - 9.4
-     - 31
-     - 117.4 dB
+     - 32
+     - 114.6 dB
+   * - fs_hot
+     - 1 mV
+     - 7.3
+     - 7.3
+     - 10.8
+     - 11.8
+     - 9.3
+     - 40
+     - 109.7 dB
+   * - fs_hot
+     - 100 mV
+     - 9.7
+     - 9.7
+     - 10.8
+     - 40.6
+     - 9.2
+     - 11
+     - 116.0 dB
 
-Every gain device keeps 6 UT or more, which the review asks for at 125 C. The crossings
-(fs, ff and ss at 3.0 V) are not run yet and are on the pending list.
+Every gain device keeps 6 UT or more at every corner. The margin of M1 and M2 is a project row
+(``pair_margin_m1`` and ``pair_margin_m2``) of the margin configuration. The crossings are in
+the section below.
 
 The same run prints the junction areas that the kit's MOS subcircuit computes when AS and AD
-are left at 0. They are nonzero for every device printed (M1 has AS and AD of 8.8 pm^2,
-M4 has AS 26.7 pm^2, MP_L has AS and AD of 1.02 pm^2).
+are left at 0. They are nonzero for every device printed (M1 has AS of 25.8 pm^2 and AD of
+22.8 pm^2, M4 has AS 79 pm^2, MP_L has AS and AD of 1.02 pm^2).
 
 Resistor matching
 -----------------
@@ -97,6 +119,236 @@ unit. The kit's rppd mismatch model gives 1.5 % on the sheet resistance for a un
 offset bench at tt (``signoff sim signoff/kokum_shunt.toml offset --corner tt``, schematic)
 give a gain sigma of 0.029 V/V, which is 0.146 % and agrees with the estimate. Mean and 3 sigma
 span 19.92 to 20.09 V/V against the 19.8 to 20.2 V/V of the project row ``gain_mismatch``.
+
+Crossings
+---------
+
+``make crossings`` runs every row bench at the eight crossings of the specification's ranges
+(signoff/crossings/kokum_shunt_crossings.toml), with ks_core extracted and ks_bias from its
+schematic, and the op print on the schematic. signoff's table marks these runs "on the
+schematic", because ks_bias has no layout. The table gives the worst figure of each row at each
+crossing, from build/signoff/crossings of that target.
+
+.. list-table:: Rows at the crossings, ks_core extracted, ks_bias schematic
+   :header-rows: 1
+
+   * - Row
+     - fs 3.0 V -40 C
+     - fs 3.0 V 125 C
+     - ff 3.0 V 125 C
+     - ss 3.0 V 125 C
+     - ss 3.0 V -40 C res bcs
+     - ff 3.6 V 125 C res wcs
+     - sf 3.0 V -40 C
+     - sf 3.0 V 125 C
+   * - function (%FS)
+     - 0.0014
+     - 0.0025
+     - 0.0025
+     - 0.0024
+     - 0.0015
+     - 0.0120
+     - 0.0014
+     - 0.0025
+   * - gain (V/V)
+     - 19.996
+     - 19.997
+     - 19.997
+     - 19.997
+     - 19.997
+     - 19.996
+     - 19.996
+     - 19.997
+   * - linearity (%FS)
+     - 0.0005
+     - 0.0007
+     - 0.0007
+     - 0.0007
+     - 0.0005
+     - 0.0052
+     - 0.0005
+     - 0.0007
+   * - rejection_dc (dB)
+     - 128
+     - 137
+     - 136
+     - 137
+     - 131
+     - 133
+     - 128
+     - 137
+   * - bandwidth (kHz)
+     - 569
+     - 677
+     - 683
+     - 677
+     - 744
+     - 514
+     - 574
+     - 683
+   * - wakeup (us)
+     - 1.63
+     - 1.28
+     - 1.27
+     - 1.29
+     - 0.988
+     - 1.65
+     - 1.53
+     - 1.27
+   * - rail current at 100 mV (uA)
+     - 46
+     - 77.7
+     - 77
+     - 80.3
+     - 61.5
+     - 58.6
+     - 46.8
+     - 79.6
+   * - powered down (nA)
+     - 3.25e-05
+     - 0.491
+     - 1.22
+     - 0.251
+     - 0.000115
+     - 1.43
+     - 4.08
+     - 0.599
+   * - stability (deg)
+     - 90.9
+     - 88.1
+     - 87.6
+     - 88.8
+     - 88.5
+     - 90.3
+     - 91
+     - 88.4
+   * - startup (us)
+     - 0.815
+     - 0.935
+     - 0.912
+     - 0.963
+     - 0.859
+     - 0.811
+     - 0.823
+     - 0.941
+   * - noise (uVrms)
+     - 6.17
+     - 7.54
+     - 7.5
+     - 7.61
+     - 5.62
+     - 8.31
+     - 6.18
+     - 7.57
+   * - ripple (dB)
+     - 51.1
+     - 52.4
+     - 52.4
+     - 52.4
+     - 52.8
+     - 51.1
+     - 51.1
+     - 52.4
+   * - startup_dc_rail (V)
+     - 1.42
+     - 1.76
+     - 1.65
+     - 1.83
+     - 1.56
+     - 1.51
+     - 1.37
+     - 1.72
+   * - startup_dc_current (uA)
+     - 1.83
+     - 3.74
+     - 3.69
+     - 3.91
+     - 2.62
+     - 2.68
+     - 1.89
+     - 3.86
+   * - step_overshoot (%)
+     - 9e-08
+     - 3e-08
+     - 5e-08
+     - 8e-08
+     - 2e-08
+     - 6e-08
+     - 4e-08
+     - 3e-08
+
+Every row of the specification holds at every crossing, with one figure beyond its limit. The
+rail current at 100 mV reaches 80.3 uA at ss, 3.0 V, 125 C and 77.7 uA at fs, 3.0 V, 125 C. The
+specification sets that limit (80 uA) at the typical corner alone, where the channel draws
+57.9 uA. The rise comes from the beta multiplier, whose current grows by about half from 27 C to
+125 C, and from the 20 uA sink of the gain stage.
+
+The op print of the same target keeps M1 and M2 at 7.3 UT or more at every crossing (worst at
+fs, 3.0 V, 125 C at 1 mV), M5 and M6 at 8.1 UT or more (ff, 3.6 V, 125 C with res wcs) and M7C at
+8.0 UT or more (ss, 3.0 V, 125 C at 100 mV). A0 stays between 107.5 and 118.2 dB.
+
+Offset over 300 samples
+-----------------------
+
+``make offset-300`` runs the offset bench with 300 mismatch samples at tt, ks_core extracted.
+The mean and 3 sigma of the offset span -1.04 to 1.05 mV (sigma 0.349 mV) against the
+specification's 2 mV, and the gain spans 19.905 to 20.095 V/V (sigma 0.032 V/V). The 30-sample
+row of CI gave -0.91 to 1.00 mV.
+
+Wake-up against the shunt voltage
+---------------------------------
+
+``make wakeup-sweep`` times wake-up from EN at 50 % to the last sample outside 0.5 % of the final
+value, from 102 us records, ks_core extracted.
+
+.. list-table:: Wake-up in us
+   :header-rows: 1
+
+   * - Corner
+     - 1 mV
+     - 10 mV
+     - 50 mV
+     - 100 mV
+   * - tt
+     - 8.65
+     - 2.41
+     - 1.45
+     - 1.28
+   * - ss_cold
+     - 8.05
+     - 2.46
+     - 1.48
+     - 1.40
+
+At 1 mV the loop device carries a 0.2 uA signal current, and AMP must first fall from
+the rail by about 0.65 V through Cc, so wake-up grows as Vsense falls. The stronger sink of the
+gain stage shortened the 1 mV wake-up from about 20 us in the first circuit.
+
+EN thresholds
+-------------
+
+``make en-sweep`` sweeps EN up and down at 3.0 and 3.6 V on the skewed corners (schematic).
+
+.. list-table:: EN thresholds, VT+ / VT- in V
+   :header-rows: 1
+
+   * - Corner
+     - 3.0 V rail
+     - 3.6 V rail
+   * - sf, -40 C
+     - 1.42 / 1.13
+     - 1.62 / 1.29
+   * - sf, 125 C
+     - 1.40 / 1.10
+     - 1.63 / 1.28
+   * - fs, -40 C
+     - 1.35 / 1.07
+     - 1.54 / 1.23
+   * - fs, 125 C
+     - 1.33 / 1.04
+     - 1.54 / 1.21
+
+The worst margins are 0.37 V below VIH (2.0 V) and 0.24 V above VIL (0.8 V).
 
 Design failures
 ---------------
@@ -140,10 +392,37 @@ File names in a loop
    a word must be written ``{$point}``.
 
 Zero-current state of the bias
-   The beta multiplier has a stable state with no current, and a DC operating point can land in
-   it. Every DC and AC deck sets ``.nodeset`` on VBN (0.92 V) and VBC (1.57 V), the live
-   values at tt. Transient decks start from power-down and rely on the start-up circuit, which
-   is what the startup row judges.
+   The beta multiplier has a stable state with no current. The first start-up was a capacitive
+   kick from PDB, which works only on a fast edge. With EN tied high and the rail swept slowly
+   from 0 V, the bias stayed dead until the rail reached 2.71 V at ff_hot (``railstart`` bench
+   on the first start-up, schematic), and every DC deck needed nodesets on VBN and VBC. The
+   start-up now works at DC. XMSP, a 0.3 um by 10 um PMOS gated by VBC, holds the start node high
+   while the bias is dead, and the inject device pulls vbp down. Once the bias runs, VBC throttles
+   XMSP to 0.12 to 0.56 uA and XMSD holds the start node below 10 mV. In power-down XMSE and
+   XMSD are off, so the start-up draws no current. The ``railstart`` bench sweeps the rail from
+   0 V in 1 mV steps with EN tied to it and no nodeset. The bias reaches 90 % of its current at
+   1.46 to 1.76 V at the four corners and 1.37 to 1.83 V at the seven crossings, and its current
+   at the corner's rail is 1.91 to 3.74 uA (``signoff sim`` of the railstart bench, schematic).
+
+   Note that in a DC sweep the bias also leaves its zero state through leakage at tt, ss_cold and
+   fs_hot, even with no start-up at all. The railstart rows catch a missing start-up only at
+   ff_hot, so the planted start-up fault is caught by another row (see below).
+
+Start-up as a stack on PD
+   The first DC start-up was a stack of six long PMOS devices on PD. It started the bias, but its
+   middle nodes float in power-down and cost the DC decks their direct Newton solve. The
+   bandwidth deck at tt needed gmin and source stepping, and at ss_cold it fell back to a
+   transient operating point with every nodeset in place. A stack of two already failed at tt.
+   The single device gated by VBC solves directly.
+
+Planted start-up fault
+   The capacitive kick went, so its planted fault (the kick capacitor on PD) went too. The new
+   fault gates XMSE with PD in place of PDB. In power-down the start node sits at the rail, so
+   XMSE and the inject device then pull current out of vbp, which XMQP holds at the rail, and
+   the row ``supply_off`` fails at ff_hot with 15.8 uA. Two other slips were tried first. XMSD's
+   gate on vbp is caught by ``startup_dc_rail`` at ff_hot alone (2.71 V against 2.5 V), and its
+   railstart run at ss_cold took over 10 minutes on repeated transient operating points. XMSE on
+   PD while enabled also starts the bias through XMSE's leakage at 125 C (1.93 V at ff_hot).
 
 Operating point at ss_cold
    With nodesets on VBN and VBC alone (VBC then at 1.2 V, against 1.50 to 1.81 V live) the
@@ -165,12 +444,14 @@ Operating point at ss_cold
 
 Start-up timed on the rail current
    The startup bench first timed the VRAIL pin current, which also holds the gain stage and
-   the bias branches, where the row is defined on the tail current. The bench now saves the
-   device current of one tail unit (the four are in parallel) and times that. The first try read
-   a flat trace and gave 0 us, because ngspice's ``reset`` clears the save list and a device
-   current that is not saved is read as its last value. The save now follows each ``reset``.
-   With the tail current, start-up at ss_cold falls from 1.00 us to 0.58 us (``signoff sim`` of
-   the startup bench, schematic), since the rail current had waited for the gain stage.
+   the bias branches, where the row is defined on the bias. The bench then timed one tail unit
+   inside ks_core, which stops working once ks_core is extracted, because the extracted netlist
+   is flat and its devices are renumbered. It now times the device current of XMN1, the bias
+   unit that the tail mirrors, in ks_bias, which stays a schematic. A reset in ngspice clears
+   the save list, so the save follows each reset. The floor of the measure is 1.25 uA, half the
+   typical unit current, and a dead bias reads 1e-15 to 1e-11 A against it. Start-up is 0.82 to
+   0.94 us over the four corners, the worse of an EN edge and a 1 us rail ramp (``startup``
+   bench, schematic ks_core).
 
 Main job status behind a pipe
    ``make`` piped each bench's output through ``grep``, so the target took grep's status and
@@ -178,14 +459,125 @@ Main job status behind a pipe
    under build/ first, and the job ends on the first bench that fails.
 
 Start-up overshoot
-   On an EN edge the inject device pulls vbp low before VBN rises, and the bias bench at tt
-   (``make bias``) shows the unit current overshooting to about 3.7 times its final value. The
-   inject device is a weak 0.3 um by 6 um NMOS to limit this. The wakeup row still settles in
-   1.6 us at tt (wakeup bench, schematic). The overshoot is not judged by any row and is left as it is for now.
+   On an EN edge the inject device pulls vbp low before VBN rises. With the kick start-up the
+   unit current overshot to 3.7 times its final value at tt (``make bias``). With the DC
+   start-up it overshoots to 2.06 to 3.30 times over the four corners (bias bench, schematic).
+   The inject device stays a weak 0.3 um by 6 um NMOS to limit this. No row judges the
+   overshoot, and wake-up still settles in 1.27 to 1.54 us (wakeup bench, schematic).
 
 Parallel runs of one bench
    Two ``make op`` runs at different corners shared the default run folder, and the second
    stopped. Each corner now has its own folder (``build/signoff/op_CORNER``).
+
+Pair headroom at fs, 3.0 V, 125 C
+   With the pair at L 6 um (W/L 27 a side) and the mirror at W/L 21, M1 and M2 kept only
+   3.4 UT of VDS - VDSsat at 1 mV at fs, 3.0 V, 125 C (``signoff sim`` of the op print,
+   schematic), against 6 UT. Fast NMOS and slow PMOS leave the least room between the pair's
+   VGS and the mirror's VSG. Widening the mirror alone cannot close the gap while its W/L
+   stays below the pair's. We used two facts of the kit instead. The hv NMOS threshold at a
+   body bias of 2 V peaks near L of 1 to 2 um (0.949 V at 1 um against 0.932 V at 6 um, fs,
+   125 C), and at equal W/L a shorter PMOS sits at a lower VSG. The attempts, each a scratch
+   copy of ks_erramp simulated with the op print at fs_hot on the schematic, were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pair (a unit, four a side)
+        - Mirror and M6
+        - M1 margin at 1 mV
+        - Kept
+      * - 40 um / 6 um
+        - 128 um / 6 um
+        - 3.4 UT
+        - first circuit
+      * - 120 um / 2 um
+        - 128 um / 6 um
+        - 1.5 UT
+        - no
+      * - 40 um / 6 um
+        - 160 um / 6 um
+        - 4.1 UT
+        - no
+      * - 40 um / 6 um
+        - 26 um / 1 um
+        - 4.7 UT
+        - no
+      * - 80 um / 3 um
+        - 270 um / 3 um
+        - 6.2 UT
+        - no, thin
+      * - 120 um / 2 um
+        - 300 um / 2 um
+        - 6.7 UT
+        - no
+      * - 120 um / 2 um
+        - 400 um / 2 um
+        - 7.3 UT
+        - yes
+
+   The kept sizing has the mirror at W/L 200 against the pair's 240 a side, and at the larger
+   effective overdrive (2 ID/gm of 93 mV against 67 mV at tt), so gm4/gm1 is 0.72. The pair's
+   area stays 960 um^2 a side. Thirty mismatch samples of the offset bench at tt gave
+   sigma(Vos) of 0.355 mV, the same as before, and A0 stays above 108 dB at every corner.
+
+Wind-up on a large load step
+   A load step from 10 to 90 mV with 100 ns edges drove VOUT to 2.64 V at ss_cold and 2.23 V at
+   tt against a final 1.80 V (52.6 % and 26.8 % of the step, ``step`` bench with the new pair,
+   schematic). The gain stage's sink carried 5 uA, half the tail current. On a rising step AMP
+   must fall, and the pair pushes up to the whole tail current into Cc while the sink can take
+   only its own 5 uA out of AMP, so X ran up to the rail and M6 turned off. When SUM caught up,
+   X had to travel back from the rail while the sink kept pulling AMP down, and MP_L
+   overshot. The sink now carries 20 uA, twice the tail current, and M6 is four units of the
+   mirror at four times its current, so X still rests at the diode's voltage. Overshoot is
+   below 1e-7 % of the step at the four corners, the rail current at tt rises from 42.5 uA to
+   57.9 uA (``supply`` bench, schematic), and phase margin rises to 86.8 degrees or more
+   (``stability`` bench), because gm6 is four times larger.
+
+Settling measure on a creeping record
+   ``measure.py settle`` took the mean of the last microsecond as the final value, so a record
+   that was still rising by 0.5 % a microsecond gave a settling time. It now compares that
+   window with the one before and refuses the record if they differ by more than a quarter of
+   the band. The wake-up at 1 mV, which needs tens of microseconds, is recorded from a 102 us
+   record by ``make wakeup-sweep``.
+
+Nodeset on an inner net of the drawn core
+   The start values of bench/start.spice named X as ``xdut.xcore.xamp.x``. In the extracted
+   ks_core, which is flat, that net is ``xamp_x``, so ngspice stopped with a nodeset syntax error
+   in every deck on the drawn core. With the DC start-up in place, every deck solves its
+   operating point without a start value on X, so that nodeset went. VBN, VBC and the loop node
+   keep theirs, because without them the AC decks fall back to gmin stepping at ss_cold and
+   ff_hot. At fs_hot most decks still use gmin stepping with any start value tried.
+
+Operating point in power-down at ss_cold
+   The EN-edge transient of the startup bench starts powered down. At ss_cold its operating
+   point converges only through ngspice's transient fallback, because the powered-down nodes
+   carry femtoamperes at -40 C, and signoff notes it. The railstart bench does the same over
+   its first millivolts at the cold corners, where no device conducts yet. Both settle before
+   anything is measured, since EN rises 2 us later and the sweep's 90 % point lies above 1.3 V.
+
+Undrawn cell in the analog configuration
+   signoff leaves every row of an analog configuration unmeasured while a listed cell has no
+   layout. ks_bias is not drawn, so signoff/ks_core.toml lists only ks_core and takes the bias
+   schematic as a plain SPICE include.
+
+Drawing ks_core
+   The layout is placed by layout/ks_core.py from the kit's PCells (25,856 um^2, 157.5 um by
+   164.2 um, ``signoff run signoff/ks_core.toml``). The pair is drawn ABBA over BAAB with a
+   dummy at each row end. The mirror and the four quarters of M6 are 24 units of ten fingers in
+   four rows (CACCBC, CBCCAC, CBCCAC, CACCBC, with A for M4, B for M5 and C for M6) in one NWell.
+   The tail and sink stacks alternate as STSSTS. The resistor row is D R2x10 R1 R2x10 D. Drawing
+   it met these faults:
+
+   * The kit's LU.a check measures every point of the P+ area. The middle of the four mirror
+     rows lay about 24 um from the ntap strips above and below, so a third strip runs between
+     the rows.
+   * The small NWell of MP_L enclosed its ntap by 0.5 um, against NW.e1. It is now 1.0 um.
+   * A Metal2 wire stopped 5 nm short of its via landing at MP_L, which LVS showed as an open.
+     Wires now run to the via centres.
+   * The extraction gave X 650 fF and E 400 fF of wiring, against the old estimates of 10 to
+     15 fF. Each row now has its own thin gate bar and the trunks stop at the span they serve,
+     which gives 627 fF and 391 fF. Most of X's share is the gate poly of M6, M4 and M5 over the
+     well. The total wiring capacitance is 1,838 fF (``ks_core.wiring_fF``).
 
 Continuous integration
 ----------------------

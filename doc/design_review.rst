@@ -2,9 +2,10 @@ Design review
 =============
 
 Before any circuit was drawn, concrete cases were worked through the plan's equations against
-the specification and the locked limits. A second reading of the plan added case S1. The table keeps each fault with the fix that went into the plan and the test or run that
-covers it now. Where that test belongs to later work (corners and crossings, layout, the model),
-the row says so.
+the specification and the locked limits. A second reading of the plan added case S1. The first
+circuit was then read and simulated outside CI at the crossings, which gave cases R14 to R18, and
+the plan for the drawn core gave V1 and V2. The table keeps each fault with its fix and the test
+or run that covers it now. Where that test belongs to later work (the model), the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -23,20 +24,21 @@ the row says so.
        A0 of 74 dB or more.
      - Row ``linearity`` at every corner, A0 printed by ``make op`` at 1, 10 and 100 mV,
        tests of ``linefit`` on a log-shaped curve in both sweep orders. The ff, 3.0 V, 125 C
-       crossing is a run of the next stage of work.
+       crossing is recorded by ``make crossings``.
    * - R2
      - M2 at the saturation knee when hot, A0 down to 16 to 186, gain error up to 5 %.
      - serious
      - The gain stage holds X at the mirror's VSG, so M1 and M2 see the same VDS.
      - Row ``gain`` at 3.0 and 3.6 V, ``make op`` prints VDS - VDSsat for M1, M2, M5, M6, M7
-       at one corner. The print at every corner and crossing belongs to the next stage.
+       at one corner, and ``make crossings`` at every crossing.
    * - R3
      - Mirror headroom binds hot and at low rail (VSG4 against the pair's body-raised VTH).
      - serious
-     - Headroom rule of 6 UT, met with the pair at gm/ID 19 (W/L 27 a side) and the mirror at
-       gm/ID 12 (W/L 21). ``make op`` gives 7.6 UT or more for M1 and M2 at all three corners.
+     - Headroom rule of 6 UT, met with the pair at L 2 um (W/L 240 a side, gm/ID 30) and the
+       mirror at L 2 um (W/L 200, gm/ID 21). M1 and M2 keep 7.3 UT or more at the four corners
+       and the eight crossings (R15).
      - ``make op`` (typical result in the design notes), rows ``rejection_dc`` and ``gain``
-       at ff_hot. Crossings belong to the next stage.
+       at ff_hot, rows ``pair_margin_m1`` and ``pair_margin_m2``, ``make crossings``.
    * - R4
      - A wide loop device leaves too little VSG at 0.2 uA for the gain stage.
      - serious
@@ -53,8 +55,8 @@ the row says so.
      - serious
      - The judged ramp is 1 us long, timed from its start, beside an EN edge timed from EN at
        50 %. A 100 us ramp is printed beside them.
-     - Row ``startup`` at every corner, timed on the tail current, tests of ``measure.py startup`` (known delay, already
-       settled, never settling, dead bias).
+     - Row ``startup`` at every corner, timed on the bias unit that the tail mirrors, tests of
+       ``measure.py startup`` (known delay, already settled, never settling, dead bias).
    * - R7
      - A 50 mOhm rail source moved the pins with the load.
      - moderate
@@ -70,20 +72,20 @@ the row says so.
      - The offset margin sat inside the scatter of 30 samples.
      - moderate
      - Pair of 960 um^2 a side in four separate units, mirror of smaller W/L than the pair
-       (gm4/gm1 0.62), sigma(Vos) of 0.35 mV by the offset equation.
-     - Row ``offset``. The 300-sample run belongs to the next stage.
+       (gm4/gm1 0.72), sigma(Vos) of 0.36 mV by the offset equation.
+     - Row ``offset``, and ``make offset-300`` (recorded in the design notes).
    * - R10
      - Wake-up grows as 1/Vsense at the low end.
      - minor
      - The datasheet states wake-up against Vsense, and the channel bench dwells 20 us a step.
-     - Row ``function``. Wake-up at 1 and 10 mV belongs to the next stage.
+     - Row ``function``, and ``make wakeup-sweep`` at 1, 10, 50 and 100 mV.
    * - R11
      - A symmetric Schmitt puts VT+ too near VIH, and EN at 3.0 V on a 3.6 V rail draws
        crowbar current.
      - minor
      - Ratioed input stage with a long input PMOS and a weak feedback device.
      - The bias block bench (``make bias``), the supply bench's current at ff_hot with EN at
-       3.0 V. The recorded threshold sweep on sf and fs belongs to the next stage.
+       3.0 V, and ``make en-sweep`` on sf and fs at 3.0 and 3.6 V.
    * - R12
      - The default reltol times 2 V equals the 2 mV linearity limit.
      - minor
@@ -103,3 +105,56 @@ the row says so.
        sigma below 0.23 %.
      - Project row ``gain_mismatch``: the offset bench prints the slope of its 30 mismatch
        samples, whose mean and 3 sigma must lie within 19.8 to 20.2 V/V.
+   * - R14
+     - The start-up was a capacitive kick, so on a slow rail ramp with EN tied high the bias
+       stayed dead until 2.79 to 2.89 V at ff, 125 C, and every DC deck leaned on nodesets.
+     - serious
+     - A start-up that works at DC: a long PMOS gated by VBC holds the start node high while
+       the bias is dead, and the inject device pulls vbp down. It draws no current in power-down.
+     - Bench ``railstart`` (rail swept from 0 V with EN tied to it and no nodeset) with project
+       rows ``startup_dc_rail`` (at most 2.5 V) and ``startup_dc_current`` at every corner. The
+       100 us ramp stays printed by the startup bench. Planted fault ``inject_enable_on_pd``,
+       caught by ``supply_off``. In a DC sweep the bias also leaves its zero state by leakage at
+       tt, ss_cold and fs_hot, so the railstart rows catch a missing start-up at ff_hot alone.
+   * - R15
+     - M1 and M2 had 3.4 to 5.5 UT of VDS - VDSsat at 1 mV at the 3.0 V, 125 C crossings.
+     - serious
+     - Pair and mirror at L 2 um (the hv NMOS threshold peaks there at this body bias), mirror
+       at W/L 200 against the pair's 240. The pair keeps 7.3 UT at fs, 3.0 V, 125 C.
+     - fs, 3.0 V, 125 C is the fourth corner of the channel's configuration. Project rows
+       ``pair_margin_m1`` and ``pair_margin_m2`` (at least 6 UT) in the margin configuration,
+       which keeps ks_core a schematic. ``make crossings`` prints the margins at every crossing.
+   * - R16
+     - A 10 to 90 mV step drove VOUT to 2.68 V at ss_cold. The sink of the gain stage carried
+       half the tail current, so X ran to the rail and Cc wound up.
+     - moderate
+     - The sink carries twice the tail current (20 uA), and M6 is four mirror units, so X keeps
+       its balance with the diode.
+     - Bench ``step`` with project row ``step_overshoot`` (at most 10 % of the step) at every
+       corner.
+   * - R17
+     - ``measure.py settle`` took the last microsecond of a record that was still creeping as
+       its final value.
+     - moderate
+     - The mean of the window before the last must agree with the last to a quarter of the band,
+       and a record shorter than two windows is refused.
+     - Tests of ``measure.py settle``: a first-order step with tau of 10 us cut at 22 us fails,
+       a slow step that has flattened passes.
+   * - R18
+     - Wake-up at 1 mV took 19.7 to 22.6 us.
+     - minor
+     - Wake-up is recorded against Vsense for the datasheet.
+     - ``make wakeup-sweep`` at tt and ss_cold, at 1, 10, 50 and 100 mV, with results in the
+       design notes.
+   * - V1
+     - Device probes inside ks_core do not survive extraction, which is flat and renumbered.
+     - serious
+     - Figures come from ports, named nets and devices of ks_bias. The start-up is timed on the
+       bias unit that the tail mirrors. The op print and its margin rows run in a configuration
+       that keeps ks_core a schematic.
+     - Every bench of the channel's configuration runs on the extracted core at all four corners.
+   * - V2
+     - A start voltage taken at 90 % of a dead bias's own final current is met at once.
+     - serious
+     - The bias current at the corner's rail is held to at least 1.25 uA, half the typical 2.5 uA.
+     - Project row ``startup_dc_current`` at every corner.
