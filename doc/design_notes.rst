@@ -293,7 +293,7 @@ Offset over 300 samples
 ``make offset-300`` runs the offset bench with 300 mismatch samples at tt, ks_core extracted.
 The mean and 3 sigma of the offset span -1.04 to 1.05 mV (sigma 0.349 mV) against the
 specification's 2 mV, and the gain spans 19.905 to 20.095 V/V (sigma 0.032 V/V). The 30-sample
-row of CI gave -0.91 to 1.00 mV.
+row of CI gave -0.75 to 0.77 mV.
 
 Wake-up against the shunt voltage
 ---------------------------------
@@ -582,11 +582,16 @@ Drawing ks_core
 Continuous integration
 ----------------------
 
-The CI time is measured on a clean clone by ``.ci/run``, which runs the project's tests and
-``signoff run`` on the channel configuration at tt, ss_cold and ff_hot.
+The CI time is measured on a clean clone by ``.ci/run``, which builds the gm/ID tables and the
+layout, runs the project's tests and the own rules check, and then ``signoff run`` on the
+channel's configuration (four corners, 30 mismatch samples and the planted start-up fault),
+the margin configuration and the analog configuration of ks_core (DRC, LVS, extraction, the
+gain row and the planted layout fault).
 
-The run of commit dc81ae6, in a clone outside the project's tree, printed a CI time of 29 s
-for ``make test`` (the gm/ID tables, 132 tests and ``signoff run``), and 32 s in all with the
-package installs. Its ``signoff run`` ended in SIGNOFF OPEN with every row met except the
-model's, which is not measured yet. With no locked limits beside that clone it compared no
-lock, and ``signoff lock`` in the project's own tree gives LOCK PASS.
+The run of commit a40df11, in a clone outside the project's tree with an empty HOME, printed a
+CI time of 166 s. The tests (199) passed, and the channel's configuration ended in SIGNOFF OPEN
+with every row met except the model's, which is not measured yet. The margin and ks_core
+configurations ended in SIGNOFF PASS. With no locked limits beside that clone it compared no
+lock, and ``signoff lock`` in the project's own tree gives LOCK PASS. signoff noted a transient
+operating point in the startup and railstart benches at ss_cold (see above) and in no other
+bench.
