@@ -540,6 +540,23 @@ Settling measure on a creeping record
    the band. The wake-up at 1 mV, which needs tens of microseconds, is recorded from a 102 us
    record by ``make wakeup-sweep``.
 
+Coarse steps in the quasi-static start
+   With 5 mV steps the railstart sweep fell back to ngspice's transient operating point at
+   points up to 0.62 V of rail at ss_cold, where each such point is solved afresh and a dead
+   state need not persist. With 1 mV steps the fallback stays below 50 mV at every cold corner,
+   where no device conducts yet.
+
+Vector lost between two sweeps
+   The first EN threshold deck computed the half-rail vector before its rising sweep, and the
+   falling sweep could not see it, because each analysis makes a new plot in ngspice. The deck
+   now computes it again after the second sweep.
+
+Records stopped by a miss
+   ``signoff sim`` exits with an error when a row is missed, so the first ``make crossings``
+   stopped at the miss of the rail current at ss, 3.0 V, 125 C and never ran the op print. The
+   record targets now run every step, print the rows with their misses, and end with the error
+   afterwards.
+
 Nodeset on an inner net of the drawn core
    The start values of bench/start.spice named X as ``xdut.xcore.xamp.x``. In the extracted
    ks_core, which is flat, that net is ``xamp_x``, so ngspice stopped with a nodeset syntax error
