@@ -26,7 +26,7 @@ typical: setup layout
 # TESTS AND SIGN-OFF
 test: setup gmid layout
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) tools/kit_rules.py build/layout/ks_core.gds --cell ks_core
+	$(MAKE) --no-print-directory rules
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -419,7 +419,7 @@ Planted start-up fault
    The capacitive kick went, so its planted fault (the kick capacitor on PD) went too. The new
    fault gates XMSE with PD in place of PDB. In power-down the start node sits at the rail, so
    XMSE and the inject device then pull current out of vbp, which XMQP holds at the rail, and
-   the row ``supply_off`` fails at ff_hot with 15.8 uA. Two other slips were tried first. XMSD's
+   the row ``supply_off`` fails at ff_hot with 15.8 uA (``signoff run --only faults``, schematic ks_core). Two other slips were tried first. XMSD's
    gate on vbp is caught by ``startup_dc_rail`` at ff_hot alone (2.71 V against 2.5 V), and its
    railstart run at ss_cold took over 10 minutes on repeated transient operating points. XMSE on
    PD while enabled also starts the bias through XMSE's leakage at 125 C (1.93 V at ff_hot).
@@ -517,8 +517,9 @@ Pair headroom at fs, 3.0 V, 125 C
 
    The kept sizing has the mirror at W/L 200 against the pair's 240 a side, and at the larger
    effective overdrive (2 ID/gm of 93 mV against 67 mV at tt), so gm4/gm1 is 0.72. The pair's
-   area stays 960 um^2 a side. Thirty mismatch samples of the offset bench at tt gave
-   sigma(Vos) of 0.355 mV, the same as before, and A0 stays above 108 dB at every corner.
+   area stays 960 um^2 a side. Thirty mismatch samples of the offset bench at tt on the same
+   scratch copy gave sigma(Vos) of 0.355 mV (schematic), the same as before, and A0 stays
+   above 108 dB at the four corners (``make op``, schematic).
 
 Wind-up on a large load step
    A load step from 10 to 90 mV with 100 ns edges drove VOUT to 2.64 V at ss_cold and 2.23 V at
@@ -529,9 +530,11 @@ Wind-up on a large load step
    X had to travel back from the rail while the sink kept pulling AMP down, and MP_L
    overshot. The sink now carries 20 uA, twice the tail current, and M6 is four units of the
    mirror at four times its current, so X still rests at the diode's voltage. Overshoot is
-   below 1e-7 % of the step at the four corners, the rail current at tt rises from 42.5 uA to
-   57.9 uA (``supply`` bench, schematic), and phase margin rises to 86.8 degrees or more
-   (``stability`` bench), because gm6 is four times larger.
+   below 1e-7 % of the step at the four corners (``step`` bench, schematic), the rail current
+   at tt rises from 42.5 uA to 57.9 uA (``supply`` bench, schematic), and phase margin rises to
+   86.8 degrees or more (``stability`` bench on a scratch copy with the new gain stage,
+   schematic), because gm6 is four times larger. The CI run on the extracted core gives
+   87.0 degrees or more.
 
 Settling measure on a creeping record
    ``measure.py settle`` took the mean of the last microsecond as the final value, so a record
@@ -542,7 +545,7 @@ Settling measure on a creeping record
 
 Coarse steps in the quasi-static start
    With 5 mV steps the railstart sweep fell back to ngspice's transient operating point at
-   points up to 0.62 V of rail at ss_cold, where each such point is solved afresh and a dead
+   points up to 0.62 V of rail at ss_cold (railstart bench, schematic), where each such point is solved afresh and a dead
    state need not persist. With 1 mV steps the fallback stays below 50 mV at every cold corner,
    where no device conducts yet.
 
