@@ -94,6 +94,39 @@ wakeup-sweep:
 	grep -h '^wakeup_sweep' build/wakeup_sweep.txt; \
 	exit $$status
 
+# MODEL RECORDS
+# The model bench at the channel's four corners, then the long records on the model, each held
+# once against a short transistor window at tt. model-cases refreshes the model's test inputs.
+MODEL_RUNS := build/signoff/model/spec/model
+
+.PHONY: model-runs model-linearity model-ripple model-cases
+model-runs: setup layout
+	@mkdir -p build
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,fs_hot -j 4 --out build/signoff/model > build/model_runs.txt 2>&1 || (cat build/model_runs.txt; exit 1)
+	@grep -h '^row' build/model_runs.txt
+
+model-linearity: model-runs
+	signoff sim $(CROSSINGS) linearity_window --corner tt --out build/signoff/model_linearity_window > build/model_linearity_window.txt 2>&1 || (cat build/model_linearity_window.txt; exit 1)
+	$(PYTHON) model/records.py linearity --runs $(MODEL_RUNS) --window build/signoff/model_linearity_window/spec/linearity_window/tt/linearity_window.txt --out build/model
+
+model-ripple: model-runs
+	signoff sim $(CROSSINGS) ripple_window --corner tt --out build/signoff/model_ripple_window > build/model_ripple_window.txt 2>&1 || (cat build/model_ripple_window.txt; exit 1)
+	$(PYTHON) model/records.py ripple --runs $(MODEL_RUNS) --window build/signoff/model_ripple_window/spec/ripple_window/tt/ripple_window.txt --out build/model
+
+model-cases: model-runs
+	$(PYTHON) model/records.py cases --runs $(MODEL_RUNS) --out tests/cases
+
+# Datasheet curves from the model's long sweep, the wake-up sweep and three AC records at tt
+# The model's transistor window is a bare CSV with no cells beside it, so its netlist is named here.
+.PHONY: datasheet
+datasheet: setup layout
+	$(MAKE) --no-print-directory model-linearity
+	$(MAKE) --no-print-directory wakeup-sweep
+	signoff sim $(CONFIG) stability --corner tt --out build/signoff/datasheet_stability > build/datasheet_stability.txt 2>&1 || (cat build/datasheet_stability.txt; exit 1)
+	signoff sim $(CROSSINGS) rejection_sweep --corner tt --out build/signoff/datasheet_rejection > build/datasheet_rejection.txt 2>&1 || (cat build/datasheet_rejection.txt; exit 1)
+	signoff sim $(CROSSINGS) noise_density --corner tt --out build/signoff/datasheet_noise > build/datasheet_noise.txt 2>&1 || (cat build/datasheet_noise.txt; exit 1)
+	$(PYTHON) tools/plot_datasheet.py --window-netlist "transistors, ks_core extracted, ks_bias schematic"
+
 # EN thresholds on the skewed corners at both ends of the rail
 EN_CORNERS := sf_cold,sf_hot,fs_cold,fs_hot
 

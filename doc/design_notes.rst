@@ -350,6 +350,160 @@ EN thresholds
 
 The worst margins are 0.37 V below VIH (2.0 V) and 0.24 V above VIL (0.8 V).
 
+Model
+-----
+
+model/kokum_model.py is the channel's behavioural model. The loop holds the shunt voltage less
+the amplifier's input error across R1, and the loop device passes that current into R2:
+
+* I = (Vsense - Vos - e) / R1, and VOUT = R2(VOUT) I, on R2's own V-I curve.
+* Vos is the input error at 100 mV. The loop-gain term follows from de/dVsense = 1/T, with
+  T = A0 B and B = gm_L R1 / (1 + gm_L R1), so e(Vsense) is the integral of -1/T from Vsense
+  to 100 mV. gm_L comes from the slope of the loop device's VSG against current.
+* The rail adds the block's DC output shift from the corner's own rail.
+* Small-signal, VOUT/Vsense is G T / (1 + T) over the output pole of R2 and the VOUT load, with
+  the amplifier as A0 / ((1 + s/p1)(1 + s/p2)).
+* Rail ripple reaches VOUT through the block's rail-to-VOUT transfer, a table against frequency
+  at 1, 10, 50 and 100 mV.
+* The input noise is the block's .noise density integrated from 10 Hz to 100 kHz.
+* In time, the amplifier is one pole p1 under A0 and drives the gate against the rail. The loop
+  device's VSG(I) then sets the current, so a large step turns the device off as fast as its
+  curve allows, and the ripple adds through the rail transfer at the present shunt voltage. The
+  gate's slewing (about 4 V/us from the tail current into Cc) is not modelled. The load steps of
+  the profile ask for less than 1 V/us.
+
+The model bench (``signoff sim signoff/kokum_shunt.toml model``) runs four block decks on
+ks_core and ks_bias at the corner that signoff sets, with ks_core extracted. Nothing is taken
+from the channel's own output.
+
+.. list-table:: Block decks and the parameters they give
+   :header-rows: 1
+
+   * - Deck
+     - Analysis
+     - Parameters
+   * - bench/model/core_dc.sp
+     - loop closed, DC sweeps of Vsense from 100 mV down to 0.1 mV and of the rail from 2.95
+       to 3.65 V at 50 mV
+     - R1, R2's V-I curve, VSG_L and gm_L against current, Vos at 100 mV, the rail shift
+   * - bench/model/core_loop.sp
+     - AC with a voltage injection from AMP to GATE at 1, 10, 50 and 100 mV
+     - A0, p1 and p2 of the amplifier (RSN against SUM to AMP), the VOUT load from
+       Im(1/Z) at 10 kHz to 1 MHz
+   * - bench/model/core_rail.sp
+     - AC on the rail with RSP and RSN riding on it, at 1, 10, 50 and 100 mV
+     - rail-to-VOUT transfer from 10 mHz to 100 MHz
+   * - bench/model/core_noise.sp
+     - .noise at 50 mV
+     - input noise density
+
+The same command runs the channel on transistors with its board: bench/model/channel_dc.sp at
+1 and 50 mV and at both rail ends, and the row benches bandwidth, ripple and noise. Each term
+of the model is held to its transistor figure by a project row. The tolerances are set so that
+every term left out or wrong by a factor of 2 fails at every corner, which
+tests/test_kokum_model.py shows on the parameter files of the four corners. The smallest such
+miss is the 1 mV figure with A0 doubled at ss_cold (0.039 % against 0.02 %).
+
+.. list-table:: Model against transistors, ``make model-runs`` (ks_core extracted)
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - Limit
+   * - model_agreement (%FS)
+     - 2.3e-5
+     - 2.2e-5
+     - 3.2e-5
+     - 4.9e-5
+     - 0.2
+   * - 1 mV, model / transistors (% of reading)
+     - 0.112 / 0.109
+     - 0.029 / 0.026
+     - 0.357 / 0.353
+     - 0.035 / 0.028
+     - 0.02 apart
+   * - rail shift 3.0 to 3.6 V, model / transistors (uV)
+     - 2.24 / 2.23
+     - 3.71 / 3.72
+     - 0.71 / 0.70
+     - 0.78 / 0.77
+     - 3 dB apart
+   * - rejection at 100 kHz, model / transistors (dB)
+     - 51.93 / 51.93
+     - 51.10 / 51.09
+     - 52.74 / 52.74
+     - 52.39 / 52.39
+     - 1 dB apart
+   * - bandwidth, model / transistors (kHz)
+     - 643 / 623
+     - 599 / 569
+     - 696 / 687
+     - 686 / 677
+     - 10 % apart, model 300 min
+   * - noise, model / transistors (uVrms)
+     - 6.81 / 6.81
+     - 6.22 / 6.22
+     - 7.43 / 7.43
+     - 7.54 / 7.54
+     - 20 % apart
+
+The model's bandwidth runs 1.3 to 5.4 % above the transistors'. Above 1 MHz the amplifier has
+more than two poles (at 50 mV and tt its phase turns from -86 deg at 1 MHz to -136 deg at
+10 MHz), which the two-pole fit leaves out, and B itself lags by 1.6 deg at 1 MHz.
+
+The channel's 50 mV error is about 0.01 %FS, so the agreement row alone would pass an ideal
+gain of 20. It is the 1 mV row that holds the loop-gain term (0.08 to 0.21 % of reading), Vos
+(1.2 uV at tt, 0.12 %) and R2's curve (0.03 to 0.36 %) together.
+
+Long records on the model
+-------------------------
+
+``make model-linearity`` sweeps the model from 0 to 100 mV in 0.1 mV at the four corners, and
+``make model-ripple`` drives it with a 1.6 ms load profile at tt: a buck converter's 30 mVpp
+triangle at 400 kHz on the rail, and load steps of 10, 90, 1, 50 and 10 mV with 1 us edges,
+every 160 us. Each is held once against a short transistor window at tt (benches
+linearity_window and ripple_window of the crossings configuration, ks_core extracted).
+
+.. list-table:: ``make model-linearity``, model
+   :header-rows: 1
+
+   * - Corner
+     - Gain (V/V)
+     - Nonlinearity (%FS)
+     - Largest error (%FS)
+   * - tt
+     - 19.99905
+     - 0.00174
+     - 0.00325
+   * - ss_cold
+     - 19.99960
+     - 0.00052
+     - 0.00146
+   * - ff_hot
+     - 19.99730
+     - 0.00644
+     - 0.01147
+   * - fs_hot
+     - 19.99944
+     - 0.00269
+     - 0.00259
+
+The fit runs over 0 to 100 mV, where the linearity row's bench runs from 1 mV, so the model's
+nonlinearity at ff_hot is 0.0064 %FS against the row's 0.0050 %FS. At 0 mV the loop device
+carries no current and VOUT sits at 0 V rather than on the line. Against the transistors from 0
+to 10 mV in 0.1 mV at tt the model is within 0.00043 %FS, for a stated tolerance of 0.01 %FS,
+a tenth of the linearity limit.
+
+The ripple record gives 3.75 mV peak to peak at VOUT at 10 mV, 3.96 mV at 90 and 50 mV and
+1.81 mV at 1 mV. Against the transistors over the first 100 us it is within 0.06 to 0.21 dB in
+ripple (tolerance 2 dB) and within 0.378 %FS at every instant after the first 5 us (tolerance
+0.5 %FS). The largest difference falls on the 1 us edge of the 10 to 90 mV step, where VOUT
+moves at 1.6 V/us and the model runs about 5 ns ahead. In the flat parts the two agree to
+0.01 %FS. With a time step of 0.5 ns in place of 1 ns the difference is 0.361 %FS.
+
 Design failures
 ---------------
 
@@ -598,6 +752,73 @@ Drawing ks_core
      15 fF. Each row now has its own thin gate bar and the trunks stop at the span they serve,
      which gives 627 fF and 391 fF. Most of X's share is the gate poly of M6, M4 and M5 over the
      well. The total wiring capacitance is 1,838 fF (``ks_core.wiring_fF``).
+
+Model decks at too tight a tolerance
+   core_dc at reltol 1e-7 lost its operating point (gmin and source stepping failed and a
+   transient one was used), and between 0.4 and 1.6 mV the sweep sat on an input error of
+   1.5 uV before jumping to 0.12 uV. At reltol 1e-6 with vntol 1e-10 the point is solved
+   directly and the error rises smoothly from -0.42 uV at 10 uV to 1.19 uV at 100 mV (tt).
+
+R2 is not a straight line
+   R2's V/I falls by 0.14 % from 0 to 1 V on its own string (99,893 Ohm at 10 uV of shunt
+   voltage, 99,754 Ohm from 50 mV up, core_dc at tt), while R1 stays at 4,987.76 Ohm. With a
+   constant R2/R1 the model's 1 mV figure was 0.11 % of reading off. The model now reads VOUT
+   from R2's own V-I curve.
+
+Ripple bypasses the loop at SUM
+   At 100 kHz the input error from rail ripple is only 153 uV/V (76 dB), yet VOUT carries
+   51 mV/V (52 dB). The ripple moves SUM with the rail, and SUM's capacitance to VSS draws a
+   current that passes the loop device without the loop seeing it. The ripple implies about
+   0.8 pF, which fits the input pair's gate-to-bulk capacitance in weak inversion more than
+   SUM's 118 fF of wiring. A model of the input error alone would show ripple 24 dB too
+   small, so the model takes the block's rail-to-VOUT transfer.
+
+Rail shift from three slopes
+   With the DC rail slope taken at 3.0, 3.3 and 3.6 V and joined by straight lines, the model's
+   rail shift at tt was 2.81 uV against 2.23 uV on transistors (2.0 dB), because the slope
+   rises steeply near 3.6 V. The model now takes the block's DC rail sweep in 50 mV steps
+   (2.32 uV, then 2.24 uV at the pins' own rail).
+
+Bandwidth twice too high
+   The model's output pole was written without 2 pi and gave 1,344 kHz at 50 mV against
+   623 kHz. With it the model gives 643 kHz.
+
+Singular-matrix warnings taken as failures
+   The model bench first refused any ngspice log with "singular matrix" in it, and so failed at
+   ss_cold, ff_hot and fs_hot. Those warnings come from the first Newton step and gmin
+   stepping recovers from them. The bench now fails on ngspice errors, aborted analyses and
+   missing outputs.
+
+Triangle made with PULSE
+   The transistor window of the ripple record first drove the rail with PULSE and a zero
+   pulse width. ngspice takes a zero width as its default, so the rail got a sawtooth with
+   harmonics 2 to 5 times a triangle's, and the model's ripple came out 3 to 6 dB below the
+   transistors'. The triangle is now a repeated PWL, and the two agree within 0.21 dB.
+
+Load steps at the small-signal pole
+   The first time model moved the loop current towards its DC value at the small-signal
+   closed-loop pole of the present shunt voltage. On the 90 to 1 mV step it lagged the
+   transistors by 8.25 %FS, because the loop device turns off along its exponential VSG far
+   faster than its pole at 1 mV (160 kHz) suggests. The amplifier now drives the gate and the
+   device's VSG(I) sets the current (0.74 %FS). An explicit Euler step added a step's delay in
+   the loop, so each step now relaxes at the loop's own rate (0.524 %FS at 5 ns, 0.378 %FS at
+   1 ns).
+
+Model fault that crashed
+   Three slips in ks_bias were tried as the model's fault. RC with 20 segments moved the model's
+   bandwidth and noise by less than 0.5 % and brought no row near its limit. The cascode replica's source tied to VSS made the model's
+   extraction fail at tt (R2's curve no longer rose with current), which is a crash and no
+   catch. The RB segments written at the RC segments' size cut the model's bandwidth to 287 kHz
+   at tt and 253 kHz at ss_cold with every run complete, and is the planted fault.
+
+Model's DC sweep lost at 40 uV
+   With that fault, the first ``signoff run --only faults`` failed to catch it: at tt core_dc,
+   then swept up from 10 uV, lost its operating point at the first point, and the sweep came
+   back at 40 and 50 uV on a wrong solution (VOUT/I of 163 kOhm), so R2's curve no longer
+   rose and the model bench stopped. core_dc now sweeps down from 100 mV, where the loop is
+   live, to 0.1 mV in 0.1 mV steps, and below that the model continues the loop device in weak
+   inversion. With the fault the model bench completes at all four corners and model_bandwidth
+   reads 195 to 287 kHz (``signoff sim`` of the model bench on a patched copy).
 
 Continuous integration
 ----------------------

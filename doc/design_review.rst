@@ -4,8 +4,8 @@ Design review
 Before any circuit was drawn, concrete cases were worked through the plan's equations against
 the specification and the locked limits. A second reading of the plan added case S1. The first
 circuit was then read and simulated outside CI at the crossings, which gave cases R14 to R18, and
-the plan for the drawn core gave V1 and V2. The table keeps each fault with its fix and the test
-or run that covers it now. Where that test belongs to later work (the model), the row says so.
+the plan for the drawn core gave V1 and V2, and the plan for the model gave V3 to V5. The table
+keeps each fault with its fix and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +158,32 @@ or run that covers it now. Where that test belongs to later work (the model), th
      - serious
      - The bias current at the corner's rail is held to at least 1.25 uA, half the typical 2.5 uA.
      - Project row ``startup_dc_current`` at every corner.
+   * - V3
+     - A model fault planted in the ks_core schematic alone breaks LVS before any bench runs, and
+       a crash is no catch.
+     - serious
+     - The model's fault is planted in ks_bias, which is simulated from its schematic: the RB
+       segments written at the RC segments' size. The model's bandwidth falls from 599 to
+       696 kHz to 195 to 287 kHz over the four corners, and every run still completes.
+     - Fault ``rb_at_rc_size``, which turns the project row ``model_bandwidth`` (at least
+       300 kHz) from met to failing.
+   * - V4
+     - A model with DC rejection alone shows ripple at 100 kHz some 75 dB too small.
+     - serious
+     - The model carries the loop's dynamics (A0, p1, p2 of the amplifier, the loop device's
+       VSG against current, the VOUT load) and the rail-to-VOUT transfer against frequency, from
+       block AC decks at the same corner.
+     - Project rows ``model_term_ripple`` (within 1 dB at 100 kHz) and ``model_term_bandwidth``
+       (within 10 %), their tests with the ripple transfer replaced by its DC value, and
+       ``make model-ripple`` against a 100 us transistor window at tt.
+   * - V5
+     - Agreement at 50 mV alone passes an ideal Vout = 20 Vsense, because the channel's own
+       error there is about 0.01 %FS.
+     - serious
+     - Each term of the model is held against a transistor figure made in the same command: the
+       output at 1 mV in % of reading, the rail shift from 3.0 to 3.6 V, the rejection at
+       100 kHz, the -3 dB bandwidth and the integrated input noise.
+     - Project rows ``model_term_1mv``, ``model_term_rail``, ``model_term_ripple``,
+       ``model_term_bandwidth`` and ``model_term_noise`` at every corner. The model's tests
+       show that each term left out or wrong by a factor of 2 exceeds its row's tolerance at the
+       four corners, and that the ideal gain meets model_agreement but not model_term_1mv.

@@ -1,0 +1,33 @@
+* Kokum-Shunt model block: ks_core with ks_bias, loop closed, DC sweep of the shunt voltage
+.param vs=100m
+
+* SOURCES
+* RSP and RSN hang from the rail, as at the shunt. VRSP also reads the current through R1.
+VRAIL vrail 0 {vdd}
+VRSP vrail rsp 0
+VRSN vrail rsn DC {vs}
+VEN en 0 {ven}
+
+XBIAS vrail en vbn vbc pd pdb 0 ks_bias
+XCORE vrail rsp rsn vout amp gate vbn vbc pd pdb 0 ks_core
+VLOOP amp gate 0
+CADC vout 0 2p
+
+.nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(vs/0.1)}
+
+* The amplifier's input error is a few microvolts on a 3 V node.
+.options reltol=1e-6 vntol=1e-10
+
+.control
+set wr_singlescale
+set wr_vecnames
+* From full scale down, so that every point starts from a live loop
+dc vrsn 100m 0.1m -0.1m
+wrdata dc_sweep.txt i(vrsp) v(xcore.sum) v(amp) v(vout)
+
+* RAIL SPAN AT 50 MV
+alterparam vs=50m
+reset
+dc vrail 2.95 3.65 0.05
+wrdata dc_rail.txt v(vout)
+.endc

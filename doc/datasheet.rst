@@ -1,0 +1,540 @@
+Kokum-Shunt datasheet
+=====================
+
+Kokum-Shunt is a high-side current-sense amplifier for the load-current telemetry channel of a
+power-management chip on IHP SG13G2, built from sg13_hv devices. It takes 0 to 100 mV across an
+external shunt on a 3.0 to 3.6 V rail and drives a ground-referenced 0 to 2 V output, with a
+gain of 20, into the chip's ADC. It draws its own supply from the rail it measures and powers
+down between readings from a 3.3 V enable.
+
+An error amplifier holds the shunt voltage across one rppd unit R1. A PMOS loop device passes
+the resulting current, Vsense/R1, into twenty matched units R2 to ground, so the gain is a
+ratio of units and tracks process and temperature.
+
+Features
+--------
+
+* Gain of 20 V/V set by twenty rppd units against one, with no trim
+* Inputs and supply on the measured rail, so no separate supply is needed
+* Error amplifier with an NMOS input pair sized for its own offset and CMRR, a PMOS mirror and a
+  cascoded tail, followed by a Miller-compensated gain stage
+* Power-down from a Schmitt-trigger EN input, with a bias start-up that also works on a slow rail
+* Drawn core (ks_core) with a common-centroid input pair and interdigitated resistor units
+
+Block diagram
+-------------
+
+::
+
+     rail ──┬──────── shunt ─────────┬── load
+            │                        │
+          VRAIL      RSP            RSN
+            │         │              │
+            │         R1             │
+            │         │ SUM          │
+            │   ┌─────┴──────────────┴─────┐
+            │   │ error amplifier          │
+            │   └────────────┬─────────────┘
+            │                │
+            │              MP_L (loop device)
+            │                │
+            │                ├──────── VOUT ──> ADC (2 pF)
+            │                R2 (20 units)
+            │                │
+     EN ──> ks_bias ──> bias and power-down   VSS
+
+ks_channel contains ks_bias (bias, start-up, EN input) and ks_core (error amplifier, resistor
+row and loop device).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - VRAIL
+     - supply
+     - 3.0 to 3.6 V
+     - supply, taken from the rail side of the shunt
+   * - RSP
+     - input
+     - VRAIL
+     - Kelvin sense of the rail side, carries the signal current Vsense/R1 (0 to 20 uA)
+   * - RSN
+     - input
+     - VRAIL - 0 to 100 mV
+     - Kelvin sense of the load side, a gate input only
+   * - VOUT
+     - output
+     - 0 to 2 V
+     - output to the ADC, source resistance R2
+   * - EN
+     - input
+     - 0 or 3.3 V
+     - enable, active high
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Rail (VRAIL)
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Shunt voltage (RSP - RSN)
+     - 0
+     -
+     - 100
+     - mV
+   * - EN high level
+     - 2.0
+     - 3.3
+     -
+     - V
+   * - EN low level
+     - 0
+     - 0
+     - 0.8
+     - V
+   * - Load on VOUT (ADC input)
+     -
+     - 2
+     -
+     - pF
+
+The 100:1 dynamic range runs from 1 to 100 mV. Below 1 mV the untrimmed offset is a large share
+of the reading. The benches drive EN to 3.3 V at tt and to 3.0 V at the other corners.
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from the transistors unless it is marked as the model's. The runs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Netlist
+   * - CI
+     - ``signoff run signoff/kokum_shunt.toml`` in the CI run of commit ee5b1df
+     - ks_core extracted, ks_bias schematic
+   * - drawn core
+     - ``signoff run signoff/ks_core.toml`` in the same CI run
+     - ks_core extracted
+   * - offset-300
+     - ``make offset-300``, 300 mismatch samples at tt
+     - ks_core extracted, ks_bias schematic
+   * - crossings
+     - ``make crossings``, the eight crossings of the specification's ranges
+     - ks_core extracted, ks_bias schematic
+   * - wakeup-sweep
+     - ``make wakeup-sweep``, run folder build/signoff/wakeup_sweep
+     - ks_core extracted, ks_bias schematic
+   * - en-sweep
+     - ``make en-sweep``
+     - schematic
+   * - records
+     - stability, rejection_sweep and noise_density at tt, as ``make datasheet`` runs them
+       (run folders build/signoff/datasheet_stability, datasheet_rejection and datasheet_noise)
+     - ks_core extracted, ks_bias schematic
+   * - model
+     - ``make model-runs``, the model bench at the four corners (block decks and the channel
+       in one command)
+     - ks_core extracted, ks_bias schematic, and the Python model built from them
+   * - model records
+     - ``make model-linearity`` and ``make model-ripple``
+     - Python model, with transistor windows at tt
+
+The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V, 125 C) and fs_hot (fs,
+3.0 V, 125 C). Typ is tt, and Min and Max span the four corners unless the conditions say
+otherwise. Rows over mismatch give the mean less and plus 3 sigma. signoff's own table marks the
+CI rows "met on the schematic" because ks_bias has no layout yet. ks_core was simulated from its
+Magic extraction in every one of them. The limit column holds the specification's limits and
+the project's own rows, and stretch rows gate nothing. The gain moves with the rail rather than with the corner, from
+about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - Gain
+     - slope from 10 to 90 mV, at 3.0 and 3.6 V
+     - 19.9965
+     -
+     - 19.9995
+     - V/V
+     - 19.8 to 20.2
+     - CI
+   * - Gain over mismatch
+     - tt, 30 samples
+     - 19.929
+     -
+     - 20.076
+     - V/V
+     - 19.8 to 20.2, project row
+     - CI
+   * - Gain over mismatch
+     - tt, 300 samples (sigma 0.032 V/V)
+     - 19.905
+     -
+     - 20.095
+     - V/V
+     -
+     - offset-300
+   * - Output error
+     - at 10, 50 and 90 mV, share of 2 V
+     - 0.0014
+     - 0.0030
+     - 0.0112
+     - %FS
+     - 1
+     - CI
+   * - Nonlinearity
+     - 1 to 100 mV, no mismatch
+     - 0.0005
+     - 0.0017
+     - 0.0050
+     - %FS
+     - 0.1
+     - CI
+   * - Input offset
+     - tt, 30 samples
+     - -0.75
+     -
+     - 0.77
+     - mV
+     - -2 to 2
+     - CI
+   * - Input offset
+     - tt, 300 samples (sigma 0.349 mV)
+     - -1.04
+     -
+     - 1.05
+     - mV
+     -
+     - offset-300
+   * - DC rejection of the rail
+     - rail swept from 3.0 to 3.6 V, 50 mV
+     - 128.6
+     - 131.5
+     - 136.7
+     - dB
+     - 70 min
+     - CI
+   * - Rail rejection
+     - 100 kHz, 50 mV, referred to the input
+     - 51.1
+     - 51.9
+     - 52.7
+     - dB
+     - 40 min, stretch
+     - CI
+   * - -3 dB bandwidth
+     - 50 mV, 2 pF
+     - 568.6
+     - 622.7
+     - 686.6
+     - kHz
+     - 300 min
+     - CI
+   * - Loop phase margin
+     - worst of 1, 50 and 100 mV
+     - 87.0
+     - 90.3
+     - 91.0
+     - deg
+     - 45 min
+     - CI
+   * - Input noise
+     - 10 Hz to 100 kHz, 50 mV, from .noise
+     - 6.22
+     - 6.81
+     - 7.54
+     - uVrms
+     - 30 max, stretch
+     - CI
+   * - Input noise density
+     - 50 mV, at 10 Hz and at 100 kHz
+     -
+     - 361 and 19.3
+     -
+     - nV/rtHz
+     -
+     - records
+   * - Wake-up
+     - EN at 50 % to 0.5 % of final, 50 mV
+     - 1.25
+     - 1.45
+     - 1.48
+     - us
+     - 10 max
+     - CI
+   * - Bias start-up
+     - worse of an EN edge and a 1 us rail ramp
+     - 0.82
+     - 0.82
+     - 0.93
+     - us
+     - 5 max
+     - CI
+   * - Rail at which the bias starts
+     - EN tied to a slowly rising rail, 90 % of the bias current
+     - 1.46
+     - 1.51
+     - 1.76
+     - V
+     - 2.5 max, project row
+     - CI
+   * - Overshoot on a load step
+     - 10 to 90 mV and back, 100 ns edges
+     -
+     -
+     - 4.4e-8
+     - % of step
+     - 10 max, project row
+     - CI
+   * - Rail current, active
+     - 100 mV, signal current included
+     -
+     - 57.96
+     -
+     - uA
+     - 80 max at tt
+     - CI
+   * - Rail current, active
+     - 100 mV, the eight crossings
+     - 46.0
+     -
+     - 80.3
+     - uA
+     -
+     - crossings
+   * - Rail current, powered down
+     - EN low, ff_hot
+     -
+     -
+     - 1.43
+     - nA
+     - 200 max
+     - CI
+   * - Rail current, powered down
+     - EN low, the eight crossings
+     -
+     -
+     - 4.08
+     - nA
+     -
+     - crossings
+   * - EN thresholds
+     - sf and fs at -40 and 125 C, 3.0 and 3.6 V, VT- and VT+
+     - 1.04
+     -
+     - 1.63
+     - V
+     -
+     - en-sweep
+   * - Model against transistors
+     - 50 mV, difference of the outputs
+     - 2.2e-5
+     - 2.2e-5
+     - 4.9e-5
+     - %FS
+     - 0.2 max
+     - model
+   * - Model against transistors, output at 1 mV
+     - difference, in % of reading
+     - 0.0026
+     - 0.0026
+     - 0.0067
+     - %
+     - 0.02 max, project row
+     - model
+   * - Model against transistors, rail shift
+     - 3.0 to 3.6 V at 50 mV
+     - 0.004
+     - 0.041
+     - 0.113
+     - dB
+     - 3 max, project row
+     - model
+   * - Model against transistors, rail rejection
+     - 100 kHz, 50 mV
+     - 0.001
+     - 0.001
+     - 0.005
+     - dB
+     - 1 max, project row
+     - model
+   * - Model against transistors, bandwidth
+     - 50 mV, 2 pF
+     - 1.3
+     - 3.2
+     - 5.4
+     - %
+     - 10 max, project row
+     - model
+   * - Model against transistors, input noise
+     - 10 Hz to 100 kHz, 50 mV
+     - 0.006
+     - 0.014
+     - 0.021
+     - %
+     - 20 max, project row
+     - model
+   * - Model bandwidth
+     - 50 mV, 2 pF, from the block decks
+     - 599
+     - 643
+     - 696
+     - kHz
+     - 300 min, project row
+     - model
+
+The rail current of 80.3 uA is at ss, 3.0 V, 125 C, where the bias current has grown by about
+half from 27 C. The specification sets the 80 uA limit at tt alone. The widest powered-down
+current of the crossings is at sf, 3.0 V, -40 C. Outside those two rows the crossings widen the
+columns above only a little: output error up to 0.0120 %FS, nonlinearity up to 0.0052 %FS,
+bandwidth down to 514 kHz, wake-up up to 1.65 us, noise up to 8.31 uVrms and phase margin down
+to 87.6 deg. The design notes hold the whole crossing table.
+
+Typical performance curves
+--------------------------
+
+.. image:: datasheet_gain_error.png
+   :alt: gain error and nonlinearity against the shunt voltage
+
+Gain error and nonlinearity from 0 to 100 mV in 0.1 mV at the four corners, from the Python
+model, with the transistor window from 0 to 10 mV at tt as dots (model records). The gain error
+stays within 0.0115 %FS (ff_hot) and the nonlinearity within 0.0064 %FS, and the model is within
+0.0004 %FS of the transistors in the window.
+
+.. image:: datasheet_loop_gain.png
+   :alt: loop gain and phase at 1, 50 and 100 mV
+
+Loop gain and phase from the Tian probe at 1, 50 and 100 mV, tt (records). The loop crosses
+0 dB at 0.16 MHz at 1 mV and at 2.15 MHz at 100 mV with more than 90 deg of phase margin.
+
+.. image:: datasheet_rejection.png
+   :alt: rail rejection against frequency
+
+Rail rejection against ripple frequency at 50 mV, referred to the input, tt (records). It
+falls by 20 dB a decade from 131.7 dB at 10 Hz to its lowest, 37.8 dB, near 1.1 MHz, above the
+channel's bandwidth, and rises again beyond.
+
+.. image:: datasheet_noise.png
+   :alt: input noise density from 10 Hz to 100 kHz
+
+Input noise density at 50 mV, tt, from .noise (records). The 1/f corner lies near 3 kHz, and
+the density integrates to 6.81 uVrms from 10 Hz to 100 kHz.
+
+Power-down and wake-up
+----------------------
+
+With EN low the bias and every branch of the channel are off, and R2 holds VOUT at ground
+(9.7 uV at ff_hot, CI). The EN input is a Schmitt trigger supplied from the rail, and its
+thresholds lie between the 0.8 V and 2.0 V levels of 3.3 V logic over the rail's whole span.
+
+When EN rises, the bias starts within a microsecond and the loop settles. Wake-up is timed from
+EN at 50 % to the last sample outside 0.5 % of the final output, from 102 us records
+(wakeup-sweep).
+
+.. list-table:: Wake-up in us
+   :header-rows: 1
+
+   * - Corner
+     - 1 mV
+     - 10 mV
+     - 50 mV
+     - 100 mV
+   * - tt
+     - 8.65
+     - 2.41
+     - 1.45
+     - 1.28
+   * - ss_cold
+     - 8.05
+     - 2.46
+     - 1.48
+     - 1.40
+
+Wake-up grows as Vsense falls. At 1 mV the loop device carries 0.2 uA, and AMP must first fall
+from the rail by about 0.65 V through the compensation capacitor.
+
+Note that VOUT overshoots during wake-up. It reaches 1.01 V at 1 mV, 1.04 V at 10 mV and 1.21 V
+at 50 mV at tt, and 0.72 V and 0.76 V at 1 and 10 mV at ss_cold, 0.23 to 0.28 us after EN
+(wakeup-sweep). VOUT stays inside the 0 to 2 V range, but the ADC must not sample before the
+wake-up time of the lowest expected Vsense has passed.
+
+.. image:: datasheet_wakeup.png
+   :alt: VOUT after EN at 1, 10, 50 and 100 mV, and wake-up time against Vsense
+
+VOUT after EN at tt, and wake-up time against Vsense at tt and ss_cold (wakeup-sweep).
+
+Application notes
+-----------------
+
+Shunt connection
+   RSP and RSN are Kelvin senses and must be routed as their own traces to the two pads of the
+   shunt. RSN draws no current. RSP carries the signal current (Vsense/R1, up to 20 uA), so
+   its trace resistance appears in series with R1 of about 5 kOhm. By that ratio each ohm of RSP
+   trace lowers the gain by about 0.02 %.
+
+VRAIL and RSP
+   VRAIL carries the channel's supply current and should meet RSP at the rail-side pad of the
+   shunt, with no load current in the shared part. A drop in the VRAIL trace then moves only
+   the supply and common mode, which the DC rejection above suppresses, and never the sensed
+   voltage.
+
+ADC load
+   VOUT is driven through R2 (twenty units of about 5 kOhm, about 100 kOhm), and the bandwidth
+   and phase margin above hold for the 2 pF ADC input. R2 and 2 pF alone put a pole near
+   800 kHz, so a larger load lowers the bandwidth roughly in proportion. The ADC's sampling
+   capacitor must settle through the same resistance.
+
+Converter ripple
+   Ripple on the rail reaches VOUT mostly as the current that charges the capacitance at SUM,
+   which the loop does not see, so the rejection falls with frequency. A buck converter's 30 mVpp
+   triangle at 400 kHz leaves 3.8 to 4.0 mV peak to peak on VOUT from 10 to 90 mV and 1.8 mV at
+   1 mV (model records, tt, within 0.21 dB of the transistors). An ADC that averages over whole
+   ripple periods removes it.
+
+Layout
+------
+
+.. image:: ks_core_layout.png
+   :alt: ks_core layout
+
+ks_core is 157.45 um by 164.22 um (25,856 um^2). It is drawn by layout/ks_core.py from the
+kit's PCells, with the input pair ABBA over BAAB with dummies, the mirror and gain stage
+interleaved unit by unit, and the resistor row D R2x10 R1 R2x10 D. The kit's KLayout DRC
+decks report no violation, LVS matches, and the extraction gives 1,838 fF of wiring (drawn
+core). ks_bias is not drawn yet and is simulated from its schematic.

@@ -56,6 +56,19 @@ The drawn core, ks_core (157.5 um by 164.2 um):
 | ks_core | circuit/ks_core.spice | ks_erramp, ks_rnet and the loop device MP_L |
 | ks_channel | circuit/ks_channel.spice | ks_bias and ks_core |
 
+The channel's datasheet is doc/datasheet.rst.
+
+## Model
+
+model/kokum_model.py models the channel from block decks on ks_core and ks_bias (bench/model/),
+which the command bench `model` runs at the corner that signoff sets, with ks_core extracted.
+It carries R2/R1 with R2's own V-I curve, the offset at full scale, the finite loop gain from A0
+and the loop device's gm, the rail's DC shift, the amplifier's poles, the VOUT load, the
+rail-to-VOUT transfer against frequency and the input noise density. The same bench runs the
+channel on transistors and holds the model to it at 50 mV (model_agreement) and term by term
+(the project rows model_term_*). The long records run on the model (`make model-linearity`,
+`make model-ripple`).
+
 ks_core is drawn by layout/ks_core.py from the kit's PCells (`make layout` writes
 build/layout/ks_core.gds, 157.5 um by 164.2 um). The input pair is drawn ABBA over BAAB with
 dummies, the mirror and the gain stage are interleaved unit by unit, and the resistor row is
@@ -144,8 +157,14 @@ Other targets:
 | `make offset-300` | the offset bench with 300 mismatch samples at tt |
 | `make wakeup-sweep` | wake-up at 1, 10, 50 and 100 mV at tt and ss_cold |
 | `make en-sweep` | EN thresholds at 3.0 and 3.6 V on sf and fs |
+| `make model-runs` | the model bench at the four corners |
+| `make model-linearity` | the model from 0 to 100 mV in 0.1 mV at the four corners, against a transistor window at tt |
+| `make model-ripple` | a 1.6 ms ripple-laden load profile on the model, against a 100 us transistor window at tt |
+| `make model-cases` | the model's parameter files for its tests, in tests/cases |
+| `make datasheet` | the model's sweep, the wake-up sweep and three AC records, then the datasheet's curves |
 
-The last four take minutes and run outside CI. Their recorded results are in the design notes.
+The targets from `make crossings` on take minutes and run outside CI. Their recorded results
+are in the design notes.
 
 ## Required tools
 
@@ -154,7 +173,8 @@ The last four take minutes and run outside CI. Their recorded results are in the
   with the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that every row that is not met is on the pending list, signoff/pending.
 - ngspice with the IHP SG13G2 PDK under $PDK_ROOT, whose KLayout PCell library draws the core.
-- Python 3 with the packages in requirements.txt (numpy, pytest and the klayout module).
+- Python 3 with the packages in requirements.txt (numpy, pytest, the klayout module and
+  matplotlib for the datasheet's curves).
 
 The parts that are not built yet (the Python model with its planted fault, and the datasheet)
 are listed in signoff/pending. The design notes (doc/design_notes.rst) and the design review
