@@ -138,7 +138,7 @@ Every figure comes from the transistors unless it is marked as the model's. The 
      - Command
      - Netlist
    * - CI
-     - ``signoff run signoff/kokum_shunt.toml`` in the CI run of commit ee5b1df
+     - ``signoff run signoff/kokum_shunt.toml`` in the CI run of commit 79417e1
      - ks_core extracted, ks_bias schematic
    * - drawn core
      - ``signoff run signoff/ks_core.toml`` in the same CI run
@@ -365,7 +365,7 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
    * - Model against transistors
      - 50 mV, difference of the outputs
      - 2.2e-5
-     - 2.2e-5
+     - 2.3e-5
      - 4.9e-5
      - %FS
      - 0.2 max

@@ -401,8 +401,9 @@ The same command runs the channel on transistors with its board: bench/model/cha
 1 and 50 mV and at both rail ends, and the row benches bandwidth, ripple and noise. Each term
 of the model is held to its transistor figure by a project row. The tolerances are set so that
 every term left out or wrong by a factor of 2 fails at every corner, which
-tests/test_kokum_model.py shows on the parameter files of the four corners. The smallest such
-miss is the 1 mV figure with A0 doubled at ss_cold (0.039 % against 0.02 %).
+tests/test_kokum_model.py shows on the parameter files of the four corners. The closest case
+is R2 taken as a straight line at ss_cold, which puts the 1 mV figure 0.028 % of reading off
+against a tolerance of 0.02 %.
 
 .. list-table:: Model against transistors, ``make model-runs`` (ks_core extracted)
    :header-rows: 1
@@ -825,14 +826,17 @@ Continuous integration
 
 The CI time is measured on a clean clone by ``.ci/run``, which builds the gm/ID tables and the
 layout, runs the project's tests and the own rules check, and then ``signoff run`` on the
-channel's configuration (four corners, 30 mismatch samples and the planted start-up fault),
-the margin configuration and the analog configuration of ks_core (DRC, LVS, extraction, the
-gain row and the planted layout fault).
+channel's configuration (four corners, 30 mismatch samples, the model bench and the two planted
+circuit faults), the margin configuration and the analog configuration of ks_core (DRC, LVS,
+extraction, the gain row and the planted layout fault).
 
-The run of commit a40df11, in a clone outside the project's tree with an empty HOME, printed a
-CI time of 166 s. The tests (199) passed, and the channel's configuration ended in SIGNOFF OPEN
-with every row met except the model's, which is not measured yet. The margin and ks_core
-configurations ended in SIGNOFF PASS. With no locked limits beside that clone it compared no
-lock, and ``signoff lock`` in the project's own tree gives LOCK PASS. signoff noted a transient
-operating point in the startup and railstart benches at ss_cold (see above) and in no other
-bench.
+The run of commit 79417e1, in a clone outside the project's tree with an empty HOME, printed a
+CI time of 274 s. The tests (351) passed. Every configuration ended in SIGNOFF PASS. The
+channel's configuration met its 25 rows (two of them stretch rows) and caught both planted
+circuit faults, the start-up fault by supply_off and the model's fault by model_bandwidth. The
+margin configuration passed, and so did ks_core's analog configuration, with its layout fault
+caught by LVS. With no locked limits beside that clone it compared no lock, and
+``signoff lock`` in the project's own tree gives LOCK PASS. signoff noted a transient operating
+point in the startup and railstart benches (see above). It also noted that it takes the model
+bench's figures as printed, so the model's equations and the bench's comparisons have their own
+tests (tests/test_kokum_model.py).

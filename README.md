@@ -85,14 +85,16 @@ D R2x10 R1 R2x10 D. ks_bias is not drawn yet and is simulated from its schematic
 
 ## Results
 
-The tables are spec/table.md of the CI run of commit a40df11 on a clean clone (`make test`).
+The tables are spec/table.md of the CI run of commit 79417e1 on a clean clone (`make test`).
 In the channel's configuration ks_core is simulated from its Magic extraction and ks_bias from
 its schematic. signoff marks such rows "on the schematic", because one listed cell has no
 layout. The first row is the typical corner alone (tt, 3.3 V, 27 C). The other rows give the
 worst of tt, ss_cold (3.0 V, -40 C), ff_hot (3.6 V, 125 C) and fs_hot (3.0 V, 125 C), except
 that offset and gain over mismatch are 30 mismatch samples at tt, the active current is at tt
-and the powered-down current at ff_hot. The run ended in SIGNOFF OPEN, because the model's row
-is not measured until the model is built, and that row is on the pending list.
+and the powered-down current at ff_hot. The model's rows come from the command bench `model`,
+which builds the Python model from block decks and runs the channel on transistors at the same
+corner. The run ended in SIGNOFF PASS, with both planted circuit faults caught (the start-up
+fault by supply_off, the model's fault by model_bandwidth).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,13 +110,19 @@ is not measured until the model is built, and that row is on the pending list.
 | rail current powered down, fast corner at 125 C | at most 200 | 1.4312 | nA | ff_hot | 1.4312 | 1.4312 | met on the schematic |
 | loop phase margin, worst of 1, 50 and 100 mV | at least 45 | 86.972 | deg | ff_hot | 86.972 | 90.966 | met on the schematic |
 | bias start-up from EN and from a rail ramp | at most 5 | 0.9348 | us | fs_hot | 0.81548 | 0.9348 | met on the schematic |
-| model against transistors at 50 mV | at most 0.2 |  | %FS |  |  |  | not measured |
+| model against transistors at 50 mV | at most 0.2 | 4.916e-05 | %FS | fs_hot | 2.22e-05 | 4.916e-05 | met on the schematic |
 | input noise, 10 Hz to 100 kHz, from .noise | at most 30 | 7.5426 | uVrms | fs_hot | 6.217 | 7.5426 | met on the schematic (stretch) |
 | rail rejection at 100 kHz, at 50 mV | at least 40 | 51.093 | dB | ss_cold | 51.093 | 52.736 | met on the schematic (stretch) |
 | gain, slope from 10 to 90 mV, mean and 3 sigma over mismatch | at least 19.8, at most 20.2 | 20.076 | V/V | tt, 3sigma of 30 samples | 19.929 | 20.076 | met on the schematic |
 | rail at which the bias unit reaches 90 % of its current at the corner's rail, EN tied to the rail | at most 2.5 | 1.7604 | V | fs_hot | 1.4626 | 1.7604 | met on the schematic |
 | bias unit current at the corner's rail after the quasi-static ramp | at least 1.25 | 1.9082 | uA | ss_cold | 1.9082 | 3.737 | met on the schematic |
 | VOUT beyond its final value after a 10 to 90 mV load step and back, share of the step | at most 10 | 4.4426e-08 | % | ss_cold | 3.0466e-08 | 4.4426e-08 | met on the schematic |
+| model against transistors, output error at 1 mV in % of reading (0.03 to 0.36 % at the corners) | at most 0.02 | 0.0067209 | % of reading | fs_hot | 0.0025672 | 0.0067209 | met on the schematic |
+| model against transistors, output shift from a 3.0 to a 3.6 V rail at 50 mV | at most 3 | 0.11336 | dB | ff_hot | 0.0037586 | 0.11336 | met on the schematic |
+| model against transistors, rail rejection at 100 kHz and 50 mV | at most 1 | 0.0046862 | dB | ss_cold | 0.0010558 | 0.0046862 | met on the schematic |
+| model against transistors, -3 dB bandwidth at 50 mV into the 2 pF ADC input | at most 10 | 5.4342 | % | ss_cold | 1.2765 | 5.4342 | met on the schematic |
+| model against transistors, input noise from 10 Hz to 100 kHz at 50 mV | at most 20 | 0.02055 | % | ss_cold | 0.0063052 | 0.02055 | met on the schematic |
+| -3 dB bandwidth at 50 mV that the model predicts from the block decks | at least 300 | 599.5 | kHz | ss_cold | 599.5 | 695.78 | met on the schematic |
 
 The margin configuration (ks_core as a schematic) ended in SIGNOFF PASS:
 
@@ -131,8 +139,9 @@ extracted core:
 |---|---|---|---|---|---|---|---|
 | gain, slope from 10 to 90 mV, at both ends of the rail, drawn core | at least 19.8, at most 20.2 | 19.997 | V/V | tt vdd=3.6 | 19.997 | 20 | met |
 
-The crossings, the 300-sample offset run, wake-up against Vsense and the EN thresholds are
-recorded in the design notes.
+The crossings, the 300-sample offset run, wake-up against Vsense, the EN thresholds and the
+long records on the model are recorded in the design notes. The datasheet, doc/datasheet.rst,
+gives the channel's characteristics and curves.
 
 ## Use
 
@@ -176,7 +185,7 @@ are in the design notes.
 - Python 3 with the packages in requirements.txt (numpy, pytest, the klayout module and
   matplotlib for the datasheet's curves).
 
-The parts that are not built yet (the Python model with its planted fault, and the datasheet)
-are listed in signoff/pending. The design notes (doc/design_notes.rst) and the design review
-(doc/design_review.rst) hold the operating point, the failures met on the way, the crossing
-records and the cases that each test covers.
+signoff/pending lists the rows and parts that are not met or not built, and is empty now. The
+design notes (doc/design_notes.rst) and the design review (doc/design_review.rst) hold the
+operating point, the model, the failures met on the way, the records and the cases that each
+test covers.
