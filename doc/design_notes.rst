@@ -324,6 +324,11 @@ At 1 mV the loop device carries a 0.2 uA signal current, and AMP must first fall
 the rail by about 0.65 V through Cc, so wake-up grows as Vsense falls. The stronger sink of the
 gain stage shortened the 1 mV wake-up from about 20 us in the first circuit.
 
+The same records show VOUT overshooting early in the wake-up. At tt it peaks at 1.01 V at 1 mV,
+1.04 V at 10 mV and 1.21 V at 50 mV, and at ss_cold at 0.72 and 0.76 V at 1 and 10 mV, 0.23 to
+0.28 us after EN. VOUT stays inside the ADC's 0 to 2 V range, and no row judges the peak. The
+datasheet asks the ADC to wait out the wake-up time of the lowest expected Vsense.
+
 EN thresholds
 -------------
 
