@@ -140,15 +140,14 @@ meas tran vout_end avg v(vout) from={(WINDOW - DWELL_TAIL) * 1e6:g}u to={WINDOW 
 """
 
 
-def ripple_window(p, path):
+def ripple_window(time, output, model_time, model_output):
     """Model against the transistor window: largest difference in %FS and ripple in each dwell."""
-    time, (output,) = read_wrdata(path, ["v(vout)"])
-    model_time, _, model_output = ripple_record(p, WINDOW)
     model_at = np.interp(time, model_time, model_output)
     keep = time >= WINDOW_SETTLE
     largest = 100 * float(np.max(np.abs(model_at[keep] - output[keep]))) / model.FULL_SCALE
+    inside = model_time <= WINDOW + TIME_STEP / 2
     dwells = []
-    for (end, model_pp), (_, transistor_pp) in zip(dwell_ripple(model_time, model_output, WINDOW),
+    for (end, model_pp), (_, transistor_pp) in zip(dwell_ripple(model_time[inside], model_output[inside], WINDOW),
                                                    dwell_ripple(time, output, WINDOW)):
         dwells.append((end, model_pp, transistor_pp, abs(20 * math.log10(model_pp / transistor_pp))))
     return largest, dwells
@@ -191,10 +190,12 @@ def run_linearity(args):
 
 def run_ripple(args):
     p = parameters(args.runs, "tt")
-    largest, dwells = ripple_window(p, args.window)
+    window_time, (window_output,) = read_wrdata(args.window, ["v(vout)"])
 
+    # The window is the first WINDOW of the same record.
     duration = CYCLES * CYCLE
     time, vsense, output = ripple_record(p, duration)
+    largest, dwells = ripple_window(window_time, window_output, time, output)
     with open(os.path.join(args.out, "ripple_tt.csv"), "w") as handle:
         handle.write("time_s,vsense_v,vout_v\n")
         for k in range(0, len(time), 20):

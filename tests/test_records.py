@@ -79,3 +79,14 @@ def test_missing_or_garbled_window_fails(tmp_path):
     assert records.main(["ripple", "--runs", str(runs), "--window", str(garbled), "--out", str(out)]) == 1
     (runs / "ff_hot" / "model_parameters.json").write_text("{")
     assert records.main(["linearity", "--runs", str(runs), "--window", str(garbled), "--out", str(out)]) == 1
+
+
+def test_ripple_window_difference_and_dwells():
+    time = np.arange(0, records.WINDOW + 1e-12, records.TIME_STEP)
+    model_output = 1.0 + 1e-3 * np.sin(2 * math.pi * 400e3 * time)
+    window_time = time[::7]
+    window_output = 2.0 * (model_output[::7] - 1.0) + 1.0 + np.where(window_time > 50e-6, 2e-3, 0)
+    largest, dwells = records.ripple_window(window_time, window_output, time, model_output)
+    assert largest == pytest.approx(100 * 3e-3 / 2, rel=0.02)
+    assert [end for end, *_ in dwells] == [30e-6, 60e-6, 100e-6]
+    assert all(apart == pytest.approx(6.02, abs=0.05) for *_, apart in dwells)
