@@ -67,7 +67,7 @@ layout-png: layout
 # RECORDS OUTSIDE CI
 # Each target keeps signoff's output under build/ and prints the rows, misses included. A miss or
 # a failed run still ends the target with an error, after everything has run.
-CROSSING_CORNERS := fs_cold,fs_hot,ff_3v0_hot,ss_3v0_hot,ss_cold_res_bcs,ff_hot_res_wcs,sf_cold,sf_hot
+CROSSING_CORNERS := fs_cold,fs_hot,ff_3v0_hot,ss_3v0_hot,ss_cold_res_bcs,ff_hot_res_wcs,sf_3v0_cold,sf_hot
 RECORD_BENCHES := $(filter-out offset,$(ROW_BENCHES)) bias
 
 .PHONY: crossings offset-300 wakeup-sweep

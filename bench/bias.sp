@@ -10,7 +10,7 @@ Vdrive drive 0 PWL(0 {ven*ramp} 5u {ven*ramp} 5.01u {ven} 20u {ven} 20.01u {ven*
 Ren drive en 1k
 Vhalf half 0 {ven/2}
 
-XDUT vrail en vbn vbc pd pdb 0 ks_bias
+XDUT vrail en vbn vbc pd pdb run 0 ks_bias
 
 * CORE LOAD
 * Tail: four units with cascodes into 2.0 V. Gain-stage sink: two into 1.4 V.

@@ -9,9 +9,12 @@
 VRAILSET railset 0 {vdd}
 VLOADSET loadset 0 PWL(0 0 {t10} 0 {t10+edge} 10m {t50} 10m {t50+edge} 50m {t90} 50m {t90+edge} 90m)
 VENSET enset 0 PWL(0 0 {ton} 0 {ton+10n} {ven})
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 0
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
-XDUT vrail rsp rsn vout en 0 ks_channel
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
 
 * Output against 20 times the shunt voltage at the pins
 BERR err 0 V=v(vout)-20*(v(rsp)-v(rsn))

@@ -7,7 +7,7 @@
 Vrail vrail 0 {vdd}
 Ven en 0 0
 
-XDUT vrail en vbn vbc pd pdb 0 ks_bias
+XDUT vrail en vbn vbc pd pdb run 0 ks_bias
 
 .control
 save v(en) v(pd)

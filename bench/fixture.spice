@@ -27,3 +27,16 @@ RDRV ENSET EN 1k
 CADC VOUT VSS 2p
 
 .ends ks_board
+
+.subckt ks_logic VDDLSET RANGESET VDDL RANGE VSS
+
+* LOGIC SUPPLY
+RVDDL VDDLSET VDDL 1
+CVDDL VDDL VSS 100n
+
+* RANGE DRIVER
+* A logic output through its own 1 kOhm, with the wire to the macro's pin
+RRANGE RANGESET RANGE 1k
+CRANGE RANGE VSS 20f
+
+.ends ks_logic

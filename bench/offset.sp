@@ -3,15 +3,18 @@
 .include fixture.spice
 .include start.spice
 
-.param vs=10m
+.param vs=10m rng=0
 
 * SOURCES
 VRAILSET railset 0 {vdd}
 VLOADSET loadset 0 {vs}
 VENSET enset 0 {ven}
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 {rng*vdl}
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
-XDUT vrail rsp rsn vout en 0 ks_channel
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
 BIN vin 0 V=v(rsp)-v(rsn)
 
 .options reltol=1e-6

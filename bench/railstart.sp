@@ -10,9 +10,12 @@
 * first 50 mV of the cold corners, where no device conducts yet. Coarser steps let it in higher up.
 VRAILSET railset 0 0
 VLOADSET loadset 0 50m
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 0
 
 XBOARD railset loadset railset vrail rsp rsn vout en 0 ks_board
-XDUT vrail rsp rsn vout en 0 ks_channel
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
 
 .control
 save v(railset) v(vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]

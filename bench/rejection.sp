@@ -7,9 +7,12 @@
 VRAILSET railset 0 {vdd}
 VLOADSET loadset 0 50m
 VENSET enset 0 {ven}
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 0
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
-XDUT vrail rsp rsn vout en 0 ks_channel
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
 
 * Input-referred error of the channel
 BERR err 0 V=v(vout)/20-(v(rsp)-v(rsn))

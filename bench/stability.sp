@@ -2,18 +2,23 @@
 .include ../circuit/ks_channel.spice
 .include fixture.spice
 
-.param vs=50m vac=1 iac=0
+.param vs=50m vac=1 iac=0 rng=0
 
 * SOURCES
 VRAILSET railset 0 {vdd}
 VLOADSET loadset 0 {vs}
 VENSET enset 0 {ven}
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 {rng*vdl}
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 
-* The channel's two cells, with the loop opened for the probe
-XBIAS vrail en vbn vbc pd pdb 0 ks_bias
-XCORE vrail rsp rsn vout amp gate vbn vbc pd pdb 0 ks_core
+* The channel's cells, with the loop opened for the probe
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XBIAS vrail en vbn vbc pd pdb run 0 ks_bias
+XVGOOD vrail vddl rst pdb 0 ks_vgood
+XLSR vddl vrail range rst rng rngb 0 ks_lshift
+XCORE vrail rsp rsn vout amp gate vbn vbc pd run rng rngb 0 ks_core
 
 * PROBE
 * Voltage source from the driving node to the driven one, current into the driving node
@@ -22,7 +27,9 @@ IPROBE 0 amp DC 0 AC {iac}
 
 * Operating-point start as in start.spice, for this deck's own node names. Without the VBN and
 * VBC values the operating points at ff_hot and fs_hot fall back to gmin stepping.
-.nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(vs/0.1)}
+.nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(min(1, vs*(1+4*rng)/0.1))}
+.nodeset v(run)={vdd} v(rst)=0 v(rng)={rng*vdd} v(rngb)={(1-rng)*vdd}
+.nodeset v(xcore.xrsel.ga)={rng*vdd} v(xcore.xrsel.gb)={(1-rng)*vdd}
 
 .control
 set wr_singlescale

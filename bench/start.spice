@@ -2,8 +2,12 @@
 * The start-up finds the live bias at DC, so VBN and VBC need no start value to leave the
 * zero-current state. Their nodesets stay because with them Newton solves the AC decks directly
 * at ss_cold and ff_hot, where it otherwise falls back to gmin stepping.
-* X sits 0.44 to 0.74 V below the rail over the corners and starts 0.80 V below, which converged
-* best of the values tried. The loop node sits below the rail by MP_L's VSG at the deck's first
-* shunt voltage vs, about 0.80 + 0.65*sqrt(vs/100 mV) V. At fs_hot most decks still need gmin
-* stepping with any of these start values.
-.nodeset v(xdut.vbn)=0.92 v(xdut.vbc)=1.57 v(xdut.loop)={vdd-0.80-0.65*sqrt(vs/0.1)}
+* The loop node sits below the rail by MP_L's VSG at the deck's first shunt voltage vs, about
+* 0.80 + 0.65*sqrt(I/20 uA) V, where range 1 (rng=1) runs five times range 0's current.
+* At fs_hot most decks still need gmin stepping with any of these start values.
+.nodeset v(xdut.vbn)=0.92 v(xdut.vbc)=1.57 v(xdut.loop)={vdd-0.80-0.65*sqrt(min(1, vs*(1+4*rng)/0.1))}
+
+* The range shifter and the make-before-break gates are latches, so they start in the state
+* that the deck's RANGE asks for.
+.nodeset v(xdut.run)={vdd} v(xdut.rst)=0 v(xdut.rng)={rng*vdd} v(xdut.rngb)={(1-rng)*vdd}
+.nodeset v(xdut.xcore.xrsel.ga)={rng*vdd} v(xdut.xcore.xrsel.gb)={(1-rng)*vdd}

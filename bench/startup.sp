@@ -9,9 +9,12 @@
 VRAILSET railset 0 PWL(0 {vdd*(1-ramp)} 1u {vdd*(1-ramp)} {1u+tramp} {vdd})
 VLOADSET loadset 0 50m
 VENSET enset 0 PWL(0 {ven*ramp} {ton} {ven*ramp} {ton+10n} {ven})
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 0
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
-XDUT vrail rsp rsn vout en 0 ks_channel
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
 
 BENN enn 0 V=v(en)/{ven}
 

@@ -3,16 +3,19 @@
 .include fixture.spice
 .include start.spice
 
-.param vs=10m edge=100n dwell=15u
+.param vs=10m edge=100n dwell=15u rng=0
 .param tup=15u tdown={tup+edge+dwell} tend={tdown+edge+dwell}
 
 * SOURCES
 VRAILSET railset 0 {vdd}
 VLOADSET loadset 0 PWL(0 10m {tup} 10m {tup+edge} 90m {tdown} 90m {tdown+edge} 10m)
 VENSET enset 0 {ven}
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 {rng*vdl}
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
-XDUT vrail rsp rsn vout en 0 ks_channel
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
 
 .tran 5n {tend}
 

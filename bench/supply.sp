@@ -6,9 +6,12 @@
 VRAILSET railset 0 {vdd}
 VLOADSET loadset 0 PWL(0 0 1u 100m)
 VENSET enset 0 PWL(0 0 1u 0 1.01u {ven})
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 0
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
-XDUT vrail rsp rsn vout en 0 ks_channel
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
 
 .control
 tran 10n 25u

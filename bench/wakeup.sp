@@ -2,15 +2,18 @@
 .include ../circuit/ks_channel.spice
 .include fixture.spice
 
-.param ton=2u vs=50m tend=22u
+.param ton=2u vs=50m tend=22u rng=0
 
 * SOURCES
 VRAILSET railset 0 {vdd}
 VLOADSET loadset 0 PWL(0 0 1u {vs})
 VENSET enset 0 PWL(0 0 {ton} 0 {ton+10n} {ven})
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 {rng*vdl}
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
-XDUT vrail rsp rsn vout en 0 ks_channel
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
 
 * EN as a share of its driver's level, for the 50 % trigger
 BENN enn 0 V=v(en)/{ven}

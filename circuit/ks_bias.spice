@@ -1,4 +1,4 @@
-.subckt ks_bias VRAIL EN VBN VBC PD PDB VSS
+.subckt ks_bias VRAIL EN VBN VBC PD PDB RUN VSS
 
 * EN INPUT WITH HYSTERESIS
 XMEP en_bar EN VRAIL VRAIL sg13_hv_pmos w=0.5u l=10u ng=1 ; long, 14 nA crowbar at EN 3.0 V on 3.6 V, ff 125 C
@@ -65,6 +65,17 @@ XMQP vbp PDB VRAIL VRAIL sg13_hv_pmos w=1u l=0.45u ng=1 ; minimum length, never 
 XMQN1 VBN PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; as XMQP
 XMQN2 VBC PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; as XMQP
 
+* WAKE-UP DELAY
+* A 1.25 uA copy of the bias charges 0.86 pF to the inverter's threshold, so RUN rises about
+* 1 us after the bias has started and the delay tracks the tail current that settles X.
+XMRC rc vbp VRAIL VRAIL sg13_hv_pmos w=1u l=4u ng=1 ; half of XMP1
+XCRD rc VSS cap_cmim w=24u l=24u
+XMRR rc PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; empties the capacitor in power-down
+XMR1P rcb rc VRAIL VRAIL sg13_hv_pmos w=0.5u l=2u ng=1 ; long, limits the crowbar on the slow ramp
+XMR1N rcb rc VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; as XMR1P
+XMR2P RUN rcb VRAIL VRAIL sg13_hv_pmos w=1u l=0.45u ng=1
+XMR2N RUN rcb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
 * WIRE LOADS
 XCW1 en_bar VSS cparasitic c=3f
 XCW2 en_buf VSS cparasitic c=3f
@@ -73,4 +84,6 @@ XCW4 degen VSS cparasitic c=5f
 XCW5 replica VSS cparasitic c=3f
 XCW6 start VSS cparasitic c=3f
 XCW7 inject VSS cparasitic c=2f
+XCW8 rcb VSS cparasitic c=3f
+XCW9 RUN VSS cparasitic c=10f
 .ends

@@ -1,4 +1,4 @@
-.subckt ks_erramp VRAIL INN INP AMP VBN VBC PD PDB VSS
+.subckt ks_erramp VRAIL INN INP AMP VBN VBC PD RUN RNG RNGB VSS
 
 * INPUT PAIR
 * Four 240 um^2 units a side (10 um fingers at L 2 um), 960 um^2 and W/L 240 a side.
@@ -65,14 +65,24 @@ XM7_7 SS VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XM7_8 SS VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
 * MILLER COMPENSATION
-* Cc of 2.4 pF (1.5 fF/um^2 x 1600 um^2) holds the loop's crossover well below the mirror pole
+* Two 1.2 pF sections (1.5 fF/um^2 x 800 um^2) hold range 0's crossover well below the mirror
+* pole. Range 1 has a feedback factor 4.3 to 4.6 times smaller, so it drops section B and gets
+* about twice the loop bandwidth.
 * Rz of 25 kOhm (96 squares at 260 Ohm) above 1/gm6 of 2.4 kOhm puts the zero of Cc in the left half plane
-XCC CZ AMP cap_cmim w=40u l=40u ; square, 40 um side
+XCCA CZ AMP cap_cmim w=40u l=20u
+XCCB CB AMP cap_cmim w=40u l=20u
 XRZ X CZ VSS rppd w=1u l=96u b=0 ; one unit, 96 squares
+* Section B switch, off in range 1, where CB is held at the rail. Left floating, CB gave the
+* DC solver no path, and every range 1 deck lost its operating point.
+XMCS CB RNG CZ VRAIL sg13_hv_pmos w=2u l=0.5u ng=1
+XMCH CB RNGB VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
 
-* POWER-DOWN
-* AMP to VRAIL holds the loop device off
-XMPU AMP PDB VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
+* POWER-DOWN AND WAKE-UP
+* Until RUN rises, about 1 us after the bias has started, AMP is held at VRAIL and X is tied
+* to the diode node E. X then starts from its own operating point instead of the rail, so the
+* gain stage is linear when the loop is released and MP_L is never driven fully on.
+XMPU AMP RUN VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
+XMXE X RUN E VRAIL sg13_hv_pmos w=2u l=0.5u ng=1 ; 10 uA of tail current through it while held
 XMPD_N VBN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMPD_C VBC PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 

@@ -1,10 +1,18 @@
-.subckt ks_rnet RSP SUM VOUT VSS
+.subckt ks_rnet RSP SA SB VOUT VSS
 
-* R1, centre of the row
+* R1A, range 0, at the centre of the row
 * 5 kOhm unit, 2.4 um x 46 um: about 110 um^2 for sigma(R) below 0.23 %
-XR1 RSP SUM VSS rppd w=2.4u l=46u b=0
+XR1A RSP SA VSS rppd w=2.4u l=46u b=0
 
-* R2, twenty units from VOUT to VSS
+* R1B, range 1, five units in parallel for 1 kOhm
+* Row places -4, -2, -1, +3, +4 from the centre, so its centroid is R1A's.
+XR1B_1 RSP SB VSS rppd w=2.4u l=46u b=0
+XR1B_2 RSP SB VSS rppd w=2.4u l=46u b=0
+XR1B_3 RSP SB VSS rppd w=2.4u l=46u b=0
+XR1B_4 RSP SB VSS rppd w=2.4u l=46u b=0
+XR1B_5 RSP SB VSS rppd w=2.4u l=46u b=0
+
+* R2, twenty units from VOUT to VSS, ten either side of the centre group
 XR2_01 VOUT r2_01 VSS rppd w=2.4u l=46u b=0
 XR2_02 r2_01 r2_02 VSS rppd w=2.4u l=46u b=0
 XR2_03 r2_02 r2_03 VSS rppd w=2.4u l=46u b=0
@@ -26,8 +34,13 @@ XR2_18 r2_17 r2_18 VSS rppd w=2.4u l=46u b=0
 XR2_19 r2_18 r2_19 VSS rppd w=2.4u l=46u b=0
 XR2_20 r2_19 VSS VSS rppd w=2.4u l=46u b=0
 
-* END DUMMIES
+* DUMMIES
+* Two at the row's ends. Three inside the centre group, at -3, +1 and +2, because 26 units
+* cannot all share the centroid of one unit at the centre without an odd count of fillers.
 XD1 VSS VSS VSS rppd w=2.4u l=46u b=0
 XD2 VSS VSS VSS rppd w=2.4u l=46u b=0
+XD3 VSS VSS VSS rppd w=2.4u l=46u b=0
+XD4 VSS VSS VSS rppd w=2.4u l=46u b=0
+XD5 VSS VSS VSS rppd w=2.4u l=46u b=0
 
 .ends ks_rnet

@@ -1,0 +1,38 @@
+* Kokum-Shunt range change: RANGE toggled at 0.2, 2 and 15 mV in both directions
+.include ../circuit/ks_channel.spice
+.include fixture.spice
+.include start.spice
+
+* rng is the range before the edge at ton
+.param vs=2m rng=0 ton=2u tend=44u
+
+* SOURCES
+VRAILSET railset 0 {vdd}
+VLOADSET loadset 0 {vs}
+VENSET enset 0 {ven}
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 PWL(0 {rng*vdl} {ton} {rng*vdl} {ton+10n} {(1-rng)*vdl})
+
+XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
+
+* Trigger that rises with the RANGE edge in either direction
+VEDGE edge 0 PWL(0 0 {ton} 0 {ton+10n} 1)
+.csparam tend={tend}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(edge) v(vout) v(vrail)
+foreach point 0.2m 2m 15m
+  foreach from 0 1
+    alterparam vs=$point
+    alterparam rng=$from
+    reset
+    tran 5n $&tend
+    wrdata rangestep_{$point}_{$from}.txt v(edge) v(vout)
+  end
+end
+meas tran vrail_pin avg v(vrail) from=40u to=44u
+.endc
