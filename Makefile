@@ -4,7 +4,9 @@ CROSSINGS := signoff/crossings/kokum_shunt_crossings.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-ROW_BENCHES := channel gain linearity offset rejection bandwidth wakeup supply powerdown stability startup railstart step noise ripple
+ROW_BENCHES := channel gain linearity offset rejection bandwidth wakeup supply powerdown stability startup railstart step noise ripple \
+	gain_range1 linearity_range1 stability_range1 rangestep wakeup_overshoot supply_range1 powerdown_range1 lshift wiring model
+JOBS ?= $(shell nproc)
 
 .PHONY: all typical setup test gmid op bias signoff layout layout-png $(addprefix bench-,$(ROW_BENCHES))
 
@@ -14,14 +16,15 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # MAIN JOB
-# Every bench of the channel at the typical corner, with ks_core extracted, and each row's verdict
-# A pipe would hide the status of signoff, so each bench's output goes to a file first.
+# Every row bench of both ranges at the typical corner in one call, with ks_core extracted, then
+# the table of rows and verdicts with the range that each row is taken in.
 typical: setup layout
 	@mkdir -p build
-	@for bench in $(ROW_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt > build/typical_$$bench.txt 2>&1 || { cat build/typical_$$bench.txt; exit 1; }; \
-		grep -v '^Not a sign-off' build/typical_$$bench.txt; \
-	done
+	@status=0; \
+	signoff sim $(CONFIG) $(ROW_BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical > build/typical.txt 2>&1 || status=1; \
+	grep -v '^row\|^Not a sign-off' build/typical.txt; \
+	$(PYTHON) tools/range_table.py build/signoff/typical/spec/table.md || status=1; \
+	exit $$status
 
 # TESTS AND SIGN-OFF
 test: setup gmid layout
@@ -68,9 +71,9 @@ layout-png: layout
 # Each target keeps signoff's output under build/ and prints the rows, misses included. A miss or
 # a failed run still ends the target with an error, after everything has run.
 CROSSING_CORNERS := fs_cold,fs_hot,ff_3v0_hot,ss_3v0_hot,ss_cold_res_bcs,ff_hot_res_wcs,sf_3v0_cold,sf_hot
-RECORD_BENCHES := $(filter-out offset,$(ROW_BENCHES)) bias
+RECORD_BENCHES := $(filter-out offset model wiring,$(ROW_BENCHES)) bias
 
-.PHONY: crossings offset-300 wakeup-sweep
+.PHONY: crossings offset-300 wakeup-sweep range-records
 crossings:
 	@mkdir -p build
 	@status=0; \
@@ -92,6 +95,15 @@ wakeup-sweep:
 	@status=0; \
 	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at vs=1m,10m,50m,100m --at tend=102u -j 4 --out build/signoff/wakeup_sweep > build/wakeup_sweep.txt 2>&1 || status=1; \
 	grep -h '^wakeup_sweep' build/wakeup_sweep.txt; \
+	exit $$status
+
+# Range changes at five shunt voltages and the range 1 wake-up at four, at tt and ss_cold
+range-records:
+	@mkdir -p build
+	@status=0; \
+	signoff sim $(CROSSINGS) rangestep --corner tt,ss_cold --at vs=0.2m,1m,2m,5m,15m -j 4 --out build/signoff/range_settle > build/range_settle.txt 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at rng=1 --at vs=0.2m,2m,10m,20m --at tend=102u -j 4 --out build/signoff/range_wakeup > build/range_wakeup.txt 2>&1 || status=1; \
+	grep -h '^rangestep\|^wakeup_sweep' build/range_settle.txt build/range_wakeup.txt; \
 	exit $$status
 
 # MODEL RECORDS

@@ -26,5 +26,5 @@ set wr_vecnames
 dc vloadset 0.2m 20m 0.2m
 wrdata linearity_range1.txt v(vin) v(vout)
 meas dc vrail_pin02 find v(vrail) at=0.2m
-meas dc vrail_pin20 find v(vrail) at=20m
+meas dc vrail_pin20 find v(vrail) at=19.9m
 .endc

@@ -61,7 +61,7 @@ foreach point 0.001 0.01 0.1
 
   * In closed loop the amplifier's own input difference is its output over A0.
   ac lin 1 10 10
-  let a0_db = db(v(xdut.loop)/(v(rsn) - v(xdut.xcore.sum)))
+  let a0_db = db(v(xdut.loop)/(v(rsn) - v(xdut.xcore.sense)))
   print a0_db
 end
 .endc

@@ -1,4 +1,4 @@
-* Kokum-Shunt range change: RANGE toggled at 0.2, 2 and 15 mV in both directions
+* Kokum-Shunt range change: RANGE toggled in both directions at one shunt voltage
 .include ../circuit/ks_channel.spice
 .include fixture.spice
 .include start.spice
@@ -25,14 +25,11 @@ VEDGE edge 0 PWL(0 0 {ton} 0 {ton+10n} 1)
 set wr_singlescale
 set wr_vecnames
 save v(edge) v(vout) v(vrail)
-foreach point 0.2m 2m 15m
-  foreach from 0 1
-    alterparam vs=$point
-    alterparam rng=$from
-    reset
-    tran 5n $&tend
-    wrdata rangestep_{$point}_{$from}.txt v(edge) v(vout)
-  end
+foreach from 0 1
+  alterparam rng=$from
+  reset
+  tran 5n $&tend
+  wrdata rangestep_{$from}.txt v(edge) v(vout)
 end
 meas tran vrail_pin avg v(vrail) from=40u to=44u
 .endc

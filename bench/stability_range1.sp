@@ -29,8 +29,6 @@ IPROBE 0 amp DC 0 AC {iac}
 * VBC values the operating points at ff_hot and fs_hot fall back to gmin stepping.
 .nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(min(1, vs*(1+4*rng)/0.1))}
 .nodeset v(run)={vdd} v(rst)=0 v(rng)={rng*vdd} v(rngb)={(1-rng)*vdd}
-.nodeset v(xcore.xrsel.ga)={rng*vdd} v(xcore.xrsel.gb)={(1-rng)*vdd}
-.nodeset v(xcore.xamp.x)={vdd-0.62} v(xcore.xamp.e)={vdd-0.62} v(xcore.sense)={vdd-vs} v(xcore.sum)={vdd-vs} v(xcore.sb)={vdd-vs} v(xlsr.set)={(1-rng)*vdd} v(xlsr.clr)={rng*vdd} v(xcore.xamp.cb)={vdd-0.62}
 
 .control
 set wr_singlescale

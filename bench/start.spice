@@ -7,7 +7,6 @@
 * At fs_hot most decks still need gmin stepping with any of these start values.
 .nodeset v(xdut.vbn)=0.92 v(xdut.vbc)=1.57 v(xdut.loop)={vdd-0.80-0.65*sqrt(min(1, vs*(1+4*rng)/0.1))}
 
-* The range shifter and the make-before-break gates are latches, so they start in the state
-* that the deck's RANGE asks for.
+* The range shifter is a latch, so it starts in the state that the deck's RANGE asks for. The range
+* gates inside ks_core get no start value, because the extraction renames them.
 .nodeset v(xdut.run)={vdd} v(xdut.rst)=0 v(xdut.rng)={rng*vdd} v(xdut.rngb)={(1-rng)*vdd}
-.nodeset v(xdut.xcore.xrsel.ga)={rng*vdd} v(xdut.xcore.xrsel.gb)={(1-rng)*vdd}

@@ -4,8 +4,9 @@ Design review
 Before any circuit was drawn, concrete cases were worked through the plan's equations against
 the specification and the locked limits. A second reading of the plan added case S1. The first
 circuit was then read and simulated outside CI at the crossings, which gave cases R14 to R18, and
-the plan for the drawn core gave V1 and V2, and the plan for the model gave V3 to V5. The table
-keeps each fault with its fix and the test or run that covers it now.
+the plan for the drawn core gave V1 and V2, and the plan for the model gave V3 to V5. The drawn
+and modelled channel gave R19, and the plan for the second range and the offset trim gave M1 to
+M8. The table keeps each fault with its fix and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +188,69 @@ keeps each fault with its fix and the test or run that covers it now.
        ``model_term_bandwidth`` and ``model_term_noise`` at every corner. The model's tests
        show that each term left out or wrong by a factor of 2 exceeds its row's tolerance at the
        four corners, and that the ideal gain meets model_agreement but not model_term_1mv.
+   * - R19
+     - VOUT overshoots early in the wake-up (1.16 V against 1.00 V at 50 mV, 1.0 V against
+       20 mV at 1 mV, tt). The sink pulls AMP down in 0.1 us while X, loaded by M6's gate,
+       needs 0.5 us to leave the rail, so MP_L is driven fully on first.
+     - moderate
+     - ks_bias makes RUN about 1 us after the bias has started (a bias copy charging a MIM
+       capacitor). Until then AMP is held at VRAIL and X is tied to the diode node E, so the
+       gain stage starts at its own operating point and the loop is released linear.
+     - Project row ``wakeup_overshoot`` (at most 5 %FS) at 1, 10 and 50 mV in range 0 and 0.2
+       and 2 mV in range 1, every corner. The ``wakeup`` row still holds.
+   * - M1
+     - Range changes at light load settle far slower than a 15 mV test shows (29 to 34 us at
+       0.2 mV with the shared Cc).
+     - serious
+     - Range 1 drops a 1.2 pF section of Cc. ks_rsel closes the new force switch before the old
+       one opens (cross-coupled NOR gates), so the loop never opens.
+     - Project row ``range_settle`` at 0.2, 2 and 15 mV in both directions, every corner, each
+       case printed. It is missed from range 1 to range 0 at 0.2 mV, where range 0 keeps its
+       2.4 pF (pending, three attempts in the design notes). ``make range-records`` adds 1 and
+       5 mV.
+   * - M2
+     - Range 1 misses 300 kHz with the shared 2.4 pF (278 to 292 kHz at 10 mV).
+     - serious
+     - The switched 1.2 pF section, so range 1 runs on 1.2 pF and range 0 keeps 2.4 pF.
+     - Project rows ``bandwidth_range1`` and ``stability_range1`` at every corner, and every
+       range 0 row unchanged.
+   * - M3
+     - Six trim bits cannot meet the step and reach rows together.
+     - serious
+     - Seven bits, the step taken as 2 Iu/gm1, no unit unbalanced at code 0.
+     - Not built yet. The offset trim is on the pending list.
+   * - M4
+     - Wiring in series with R1B (18 Ohm of 100 um of Metal2 and one cut) lowers the range 1
+       gain by 1.8 %, and the capacitance-only extraction does not see it.
+     - serious
+     - The RSP bus lands on R1A and R1B's top contacts with via arrays and wide metal, and the
+       sense taps sit at the unit contacts. tools/wiring.py computes both paths from the GDS
+       with the kit's worst-case sheet and via resistances.
+     - Project rows ``wiring_r1a`` (at most 5 Ohm) and ``wiring_r1b`` (at most 1 Ohm), and the
+       tests of tools/wiring.py.
+   * - M5
+     - A level shifter keeps its code after VDDL is lost, so the channel stays at a gain of 100.
+     - serious
+     - ks_vgood holds RST high while VDDL is below about 0.6 V and in power-down. RST opens the
+       shifter's set side and pulls its reset side, so OUT goes to 0 with no contention.
+     - Project row ``lshift_reset`` (VDDL dropped with the rail up in range 1, gain back at 20
+       within 10 us), every corner.
+   * - M6
+     - Reset erased the production trim and its lock.
+     - moderate
+     - TRIM_NV and LOCK_NV load at reset release.
+     - Belongs to the register block ks_ctrl, which is not built yet (pending).
+   * - M7
+     - READY ignored the channel's wake-up.
+     - moderate
+     - ENABLE in, EN out, READY low for a counted wake-up.
+     - Belongs to the register block ks_ctrl, which is not built yet (pending). The range 1
+       wake-up and range change figures that its count needs are printed by ``range_settle``
+       and ``make range-records``.
+   * - M8
+     - The level shifter's binding corner (slow NMOS at the lowest VDDL against a fast PMOS at
+       the highest rail) was no corner of the plan.
+     - moderate
+     - A fifth corner, sf_cold (sf, 3.6 V, -40 C, VDDL 1.08 V).
+     - Every row of the channel's configuration is judged at sf_cold, the ``lshift`` bench
+       among them.

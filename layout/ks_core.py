@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 
@@ -17,13 +18,20 @@ TAIL_W, TAIL_L, TAIL_COUNT = 2, 4, 4            # XM3_*, and XM3C_* above them
 SINK_COUNT = 8                                  # XM7_*, XM7C_*, tail units
 LOOP_W, LOOP_L = 3, 1                           # XMPL
 PULLUP_W, PULLUP_L = 1, 0.5                     # XMPU
+HOLD_W, HOLD_L = 2, 0.5                         # XMXE
+SECTION_W, SECTION_L = 2, 0.5                   # XMCS
+CLAMP_W, CLAMP_L = 1, 0.5                       # XMCH
 SWITCH_W, SWITCH_L = 1, 0.5                     # XMPD_N, XMPD_C
-RNET_W, RNET_L = 2.4, 46                        # rppd unit of R1, R2 and the end dummies
-R2_UNITS = 20
+SELECT_W, SELECT_L = 4, 0.5                     # XMFA, XMFB, XMSA, XMSB
+NOR_PW, NOR_NW, NOR_L = 1, 0.5, 0.45            # XMGA1..2 and XMGB1..2, XMGA3..4 and XMGB3..4
+RNET_W, RNET_L = 2.4, 46                        # rppd unit of R1A, R1B, R2 and the dummies
+R1B_UNITS, R2_UNITS = 5, 20
 RZ_W, RZ_L = 1, 96                              # XRZ, straight
-CC_W, CC_L = 40, 40                             # XCC
+CC_W, CC_L = 40, 20                             # XCCA and XCCB, each
 
-# ARRANGEMENT, top row first
+# ARRANGEMENT
+# Resistor row from position -15 to +15: A is R1A, B a unit of R1B, 2 a unit of R2, D a dummy.
+RES_ROW = "D" + "2" * 10 + "BDBBADDBB" + "2" * 10 + "D"
 PAIR_ROWS = ("ABBA", "BAAB")                    # A is M1 (INN), B is M2 (INP)
 MIRROR_ROWS = ("CACCBC", "CBCCAC", "CBCCAC", "CACCBC")  # A is M4, B is M5, C a quarter of an M6
 STACK_PAIRS = "STSSTS"                          # two sink (S) or two tail (T) cascode stacks each
@@ -35,10 +43,14 @@ TRACK = 0.3             # Metal2..Metal5 signal width, below the wide-metal thre
 PITCH = 1.0             # trunk pitch
 PAD = 0.29              # via landing, 0.05 around a 0.19 cut
 STACK_PAD = 0.4         # intermediate landing of a via stack, for the minimum metal area
-RES_PITCH = 3.4         # rppd units side by side
+RES_PITCH = 3.25        # rppd units side by side, SalBlock 0.45 apart
+BUS_W = 2.4             # RSP and SB buses, Metal1 and Metal2
+BUS_GAP = 0.25          # bus to a unit contact of another net, above the wide-line space of 0.22
+FORCE_W = 0.6           # SA and SB force wires
+BAND_PITCH = 0.6        # Metal2 tracks of the range-select band
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
@@ -65,7 +77,7 @@ def box(name, x1, y1, x2, y2):
 
 
 def place(pcell, params, x, y, rotation=0):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
+    cell = pcell if isinstance(pcell, db.Cell) else layout.create_cell(pcell, "SG13_dev", params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, snap(x), snap(y))))
 
 
@@ -90,15 +102,49 @@ def stack(x, y, low, high):
         via(level, x, y, PAD if level == low else STACK_PAD)
 
 
+def cut_row(x1, x2, y, low, high, height=0.3):
+    """As many cuts as fit along x1..x2 at every level from Metal(low) to Metal(high)."""
+    count = int((x2 - x1 - 0.29) / 0.41 + 1e-6) + 1
+    first = (x1 + x2) / 2 - (count - 1) * 0.41 / 2
+    for level in range(low, high):
+        for k in range(count):
+            x = first + k * 0.41
+            box(f"Via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (level, level + 1):
+            box(METAL[metal], x1, y - height / 2, x2, y + height / 2)
+
+
+def via_array(level, x1, y1, x2, y2):
+    """Cuts between Metal(level) and Metal(level + 1) over a box both already cover, 0.05 inside it.
+
+    Columns are 0.48 apart and rows 0.41, so arrays above 3 by 3 keep V1.b1 in one direction.
+    """
+    columns = int((x2 - x1 - 0.29) / 0.48 + 1e-6) + 1
+    rows = int((y2 - y1 - 0.29) / 0.41 + 1e-6) + 1
+    x0 = (x1 + x2) / 2 - (columns - 1) * 0.48 / 2
+    y0 = (y1 + y2) / 2 - (rows - 1) * 0.41 / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * 0.48, y0 + j * 0.41
+            box(f"Via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def text(net, level, x, y, align=db.HAlign.HAlignCenter):
+    label = db.DText(net, db.DTrans(snap(x), snap(y)))
+    label.halign = align
+    top.shapes(layout.layer(LAYERS[METAL[level]][0], 25)).insert(label)
+
+
 def pin(net, level, x, y, align=db.HAlign.HAlignCenter):
     """A labelled pin on the Metal3 (or Metal2) wire that runs through (x, y)."""
-    number = LAYERS[METAL[level]][0]
-    shape = db.DBox(snap(x - 0.15), snap(y), snap(x + 0.15), snap(y + 0.6))
+    pin_box(net, level, x - 0.15, y, x + 0.15, y + 0.6, align)
+
+
+def pin_box(net, level, x1, y1, x2, y2, align=db.HAlign.HAlignCenter):
+    shape = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
     top.shapes(layer[METAL[level]]).insert(shape)
-    top.shapes(layout.layer(number, 2)).insert(shape)
-    text = db.DText(net, db.DTrans(snap(x), snap(y + 0.3)))
-    text.halign = align
-    top.shapes(layout.layer(number, 25)).insert(text)
+    top.shapes(layout.layer(LAYERS[METAL[level]][0], 2)).insert(shape)
+    text(net, level, (x1 + x2) / 2, (y1 + y2) / 2, align)
 
 
 def tie(pcell, x1, x2, y, height):
@@ -151,6 +197,11 @@ class Row:
             y_from = self.top - 0.01 if y_to > self.top else self.y + 0.01
             box("Metal1", x - 0.08, y_from, x + 0.08, y_to)
         return self.xs(net)
+
+    def column_tap(self, net, y):
+        """Metal1 up from each column of the net to a Via1 at y."""
+        self.column_to(net, y + 0.145)
+        return self.column_vias(net, y)
 
     def gate_contacts(self, gates, side):
         """Poly pad and one contact at each finger of the gates; side +1 above, -1 below."""
@@ -218,6 +269,10 @@ def build():
     pair_ng = PAIR_NG
     assert "".join(PAIR_ROWS).count("A") == 4 and "".join(PAIR_ROWS).count("B") == 4
     assert STACK_PAIRS.count("T") * 2 == TAIL_COUNT and STACK_PAIRS.count("S") * 2 == SINK_COUNT
+    res_count = len(RES_ROW)
+    centre = res_count // 2
+    assert RES_ROW[centre] == "A" and RES_ROW.count("A") == 1
+    assert RES_ROW.count("B") == R1B_UNITS and RES_ROW.count("2") == R2_UNITS
 
     # WIDTHS
     mirror_width = len(MIRROR_ROWS[0]) * mirror_ng * (MIRROR_L + SD) + 0.3
@@ -225,114 +280,248 @@ def build():
     dummy_width = PAIR_L + SD + 0.3
     pair_width = pair_core + 2 * (dummy_width + 1.0)
     tail_width = 2 * len(STACK_PAIRS) * 2 * (TAIL_L + SD) + 0.3
-    res_count = R2_UNITS + 3
-    res_width = res_count * RES_PITCH + 3.0 + CC_W + 0.6
-    width = max(mirror_width, pair_width, tail_width + 8.0, res_width)
-    # Metal3 trunks either side, each landed from Metal1 or Metal2 where a net joins it
+    x_res = 2.0
+    x_cc = x_res + (res_count - 1) * RES_PITCH + RNET_W + 1.2
+    # The PCell's top plate margin varies with its size, so the gap between the two sections
+    # is taken from it: 0.6 to the other MIM (MIM.b, MIM.e) and 1.7 between the plates (TM1.b).
+    cap = layout.create_cell("cmim", "SG13_dev", {"w": um(CC_W), "l": um(CC_L)})
+    plate = cap.dbbox_per_layer(layer["TopMetal1"])
+    cap_gap = max(0.65, 0.65 - plate.bottom, 0.65 - (CC_L - plate.top), 1.7 - CC_L + plate.height())
+    cap_gap = math.ceil(cap_gap / 0.05 - 1e-6) * 0.05
+    width = max(mirror_width, pair_width, tail_width + 8.0, x_cc + 2 * CC_L + cap_gap + 0.6)
+    # Metal3 trunks either side, each landed from Metal1, Metal2 or Metal4 where a net joins it
     trunk = {net: -2.0 - PITCH * k for k, net in enumerate(("VSS", "TAIL", "E", "X", "RSN"))}
-    trunk.update({net: width + 2.0 + PITCH * k
-                  for k, net in enumerate(("VRAIL", "VBN", "VBC", "PD", "PDB", "AMP", "GATE"))})
+    trunk.update({net: width + 1.5 + PITCH * k for k, net in enumerate(
+        ("VRAIL", "VBN", "VBC", "PD", "RUN", "RNG", "RNGB", "AMP", "GATE"))})
     reach = {net: [] for net in trunk}
-    bottom = -3.0
 
     def land(net, y, low=2):
         stack(trunk[net], y, low, 3)
         reach[net].append(y)
 
+    def land_above(net, y):
+        via(3, trunk[net], y, STACK_PAD)
+        reach[net].append(y)
+
     # RESISTOR ROW
-    # D R2_20..R2_11 R1 R2_10..R2_01 D, so R2_01 (the VOUT end) sits at the right.
-    x_res = 2.0
-    centre = res_count // 2
     res_x = [x_res + k * RES_PITCH for k in range(res_count)]
+    mid = [x + RNET_W / 2 for x in res_x]
     for x in res_x:
         place("rppd", {"w": um(RNET_W), "l": um(RNET_L), "b": 0}, x, 0)
     pad_low, pad_high = -0.28, RNET_L + 0.28
 
-    # Each chain is joined alternately at the bottom and the top, starting from R2_01.
-    chain = list(range(res_count - 2, centre, -1)) + list(range(centre - 1, 0, -1))
+    # R2 from R2_01 (right group, outer end) to R2_20, joined alternately at the top and the
+    # bottom, so that VOUT, the crossing from R2_10 to R2_11 and the VSS end are all at the bottom.
+    chain = [k for k in reversed(range(res_count)) if RES_ROW[k] == "2"]
     for index in range(len(chain) - 1):
         a, b = sorted(chain[index:index + 2])
+        y = pad_high if index % 2 == 0 else pad_low
         if b - a == 1:
-            y = pad_low if index % 2 == 0 else pad_high
             box("Metal1", res_x[a] + 1.0, y - 0.15, res_x[b] + RNET_W - 1.0, y + 0.15)
-    # R2_10 to R2_11 crosses R1 on Metal2, above the R1 landing.
-    jump_y = pad_high + 1.0
-    for k in (centre - 1, centre + 1):
-        x = res_x[k] + RNET_W / 2
-        box("Metal1", x - 0.15, pad_high, x + 0.15, jump_y + 0.145)
-        via(1, x, jump_y)
-    hwire(2, res_x[centre - 1] + RNET_W / 2, res_x[centre + 1] + RNET_W / 2, jump_y)
+        else:
+            # Over the centre group on Metal4, clear of the R1 wiring below it
+            assert y == pad_low
+            for k in (a, b):
+                cut_row(res_x[k] + 0.02, res_x[k] + RNET_W - 0.02, pad_low, 1, 4)
+            hwire(4, mid[a], mid[b], pad_low)
+    assert len(chain) % 2 == 0, "R2_20 must end at the bottom, beside its dummy"
+    assert RES_ROW[chain[-1] - 1] == "D"
+    box("Metal1", res_x[chain[-1] - 1] + 1.0, pad_low - 0.15, res_x[chain[-1]] + RNET_W - 1.0, pad_low + 0.15)
 
-    # VSS rail under the row, to both dummies and the R2_20 end
-    rail_y = -1.3
-    box("Metal1", trunk["VSS"], rail_y - 0.15, res_x[-1] + RNET_W + 1.0, rail_y + 0.15)
-    land("VSS", rail_y, 1)
-    for k in (0, res_count - 1):
-        side = res_x[k] - 0.7 if k == 0 else res_x[k] + RNET_W + 0.4
-        box("Metal1", side, rail_y, side + 0.3, pad_high + 0.15)
-        for y in (pad_low, pad_high):
-            box("Metal1", min(side, res_x[k]), y - 0.15, max(side + 0.3, res_x[k] + RNET_W), y + 0.15)
-    box("Metal1", res_x[0], pad_high - 0.15, res_x[1] + RNET_W - 1.0, pad_high + 0.15)
+    # R1 buses: RSP over the top contacts, SB under the bottom contacts of R1B
+    # Metal1 runs on from each contact into its bus, and Metal2 doubles it with a row of cuts on
+    # every contact and an array over the bus. The SA wires leave R1A's contact on Metal1 through
+    # a break in the SB bus's Metal1, under its Metal2.
+    r1 = [k for k, kind in enumerate(RES_ROW) if kind in "AB"]
+    r1b = [k for k, kind in enumerate(RES_ROW) if kind == "B"]
+    x_c = mid[centre]
+    rsp_low, rsp_high = RNET_L + 0.43 + BUS_GAP, RNET_L + 0.43 + BUS_GAP + BUS_W
+    sb_high, sb_low = -0.43 - BUS_GAP, -0.43 - BUS_GAP - BUS_W
+    x_rsp = res_x[r1[0]] + 0.02, res_x[r1[-1]] + RNET_W - 0.02
+    x_sb = res_x[r1b[0]] + 0.02, res_x[r1b[-1]] + RNET_W - 0.02
+    for metal in ("Metal1", "Metal2"):
+        box(metal, x_rsp[0], rsp_low, x_rsp[1], rsp_high)
+    via_array(1, x_rsp[0], rsp_low, x_rsp[1], rsp_high)
+    x_sa_sense, x_sa_force = x_c - 0.45, x_c + 0.45    # the switch columns straight below
+    box("Metal2", x_sb[0], sb_low, x_sb[1], sb_high)
+    for x1, x2 in ((x_sb[0], x_sa_sense - TRACK / 2 - BUS_GAP), (x_sa_force + FORCE_W / 2 + BUS_GAP, x_sb[1])):
+        box("Metal1", x1, sb_low, x2, sb_high)
+        via_array(1, x1, sb_low, x2, sb_high)
+    for ks, pad, y1, y2 in ((r1, pad_high, RNET_L + 0.13, rsp_low), (r1b, pad_low, sb_high, -0.13)):
+        for k in ks:
+            for metal in ("Metal1", "Metal2"):
+                box(metal, res_x[k] + 0.02, y1, res_x[k] + RNET_W - 0.02, y2)
+            cut_row(res_x[k] + 0.02, res_x[k] + RNET_W - 0.02, pad, 1, 2)
+    assert abs((res_x[r1b[0]] + res_x[r1b[-1]] + RNET_W) / 2 - x_c) < 1e-6, "SB tap at the bus centre"
+    assert sum(k - centre for k in r1b) == 0, "R1B must share R1A's centroid"
+    pin_box("RSP", 2, x_c - 1.0, rsp_low, x_c + 1.0, rsp_high)
 
-    # R1: RSP pin below, SUM up on Metal3; VOUT up from R2_01
-    x_sum = res_x[centre] + RNET_W / 2
-    via(1, x_sum, pad_low)
-    vwire(2, x_sum, bottom, pad_low)
-    pin("RSP", 2, x_sum, bottom)
-    stack(x_sum, pad_high, 1, 3)
-    x_vout = res_x[-2] + RNET_W / 2
-    stack(x_vout, pad_high, 1, 3)
+    # Dummies: strapped end to end over the body, tied to the tail's tie strip at the top
+    dummies = [k for k, kind in enumerate(RES_ROW) if kind == "D"]
+    for k in dummies:
+        box("Metal1", mid[k] - 0.3, pad_low, mid[k] + 0.3, pad_high)
 
-    # MILLER CAPACITOR, bottom plate (AMP) on Metal5 to the AMP trunk
-    x_cc = res_x[-1] + RNET_W + 3.0
-    place("cmim", {"w": um(CC_W), "l": um(CC_L)}, x_cc, 0)
-    box("Metal5", x_cc + CC_W, CC_L / 2 - 0.5, trunk["AMP"] + 0.15, CC_L / 2 + 0.5)
-    stack(trunk["AMP"], CC_L / 2, 3, 5)
-    reach["AMP"].append(CC_L / 2)
+    # MILLER CAPACITORS
+    # Turned a quarter, side by side under one Metal5 plate (AMP): XCCA (CZ) left, XCCB (CB) right.
+    cap_x = [x_cc, x_cc + CC_L + cap_gap]
+    plates = []   # (x1, x2, y1, y2) of each top plate
+    for x in cap_x:
+        place(cap, None, x + CC_L, 0, rotation=1)
+        plates.append((x + CC_L - plate.top, x + CC_L - plate.bottom, plate.left, plate.right))
+    box("Metal5", cap_x[0] + CC_L, -0.6, cap_x[1], CC_W + 0.6)
+    x_amp = cap_x[1] + CC_L
+    box("Metal5", x_amp, CC_W / 2 - 0.5, trunk["AMP"] + 0.15, CC_W / 2 + 0.5)
+    stack(trunk["AMP"], CC_W / 2, 3, 5)
+    reach["AMP"].append(CC_W / 2)
 
     # ZERO RESISTOR
-    # Turned to lie along x: the body spans y_rz..y_rz + RZ_W, the CZ pad x_rz + 0.13..0.43,
-    # the X pad x_rz - RZ_L - 0.43..-0.13.
-    y_rz = max(RNET_L + 0.43, CC_L + 0.6) + 3.0
-    x_rz = x_cc + CC_W / 2
+    # Turned to lie along x under the RSP bus: the body spans y_rz..y_rz + RZ_W, the CZ pad
+    # x_rz + 0.13..0.43, the X pad x_rz - RZ_L - 0.43..-0.13.
+    y_rz = RNET_L + 0.61 + 0.8
+    x_rz = x_cc
     place("rppd", {"w": um(RZ_W), "l": um(RZ_L), "b": 0}, x_rz, y_rz, rotation=1)
     y_rz_mid = y_rz + RZ_W / 2
     x_rz_x = x_rz - RZ_L - 0.28
+    assert x_rz_x > mid[0] + 1.0
     via(1, x_rz_x, y_rz_mid)
     hwire(2, trunk["X"], x_rz_x, y_rz_mid)
     land("X", y_rz_mid)
-    x_cz = x_rz + 2.0
+    x_cz = max(x_rz + 2.0, plates[0][0] + 0.92)
+    assert CC_W + 0.6 + 0.6 <= y_rz_mid - 0.82, "the capacitors must stay under the CZ via stack"
     box("Metal1", x_rz + 0.13, y_rz_mid - 0.15, x_cz, y_rz_mid + 0.15)
     place("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1"}, x_cz, y_rz_mid)
-    box("TopMetal1", x_cz - 0.82, CC_L - 3.0, x_cz + 0.82, y_rz_mid)
+    box("TopMetal1", x_cz - 0.82, plates[0][3] - 2.0, x_cz + 0.82, y_rz_mid)
 
-    # LOOP DEVICE AND PULL-UP, one well
-    y_w = y_rz + RZ_W + 4.0
-    loop = Row("pmosHV", x_sum + 12.0, y_w, LOOP_L, LOOP_W, [(1, "VOUT", "SUM", "GATE")])
-    pullup = Row("pmosHV", x_vout + 4.0, y_w, PULLUP_L, PULLUP_W, [(1, "AMP", "VRAIL", "PDB")])
-    for row, net, y in ((loop, "GATE", y_w - 0.9), (pullup, "PDB", y_w - 1.7)):
-        xs = row.gate_taps([net], -1, y)
-        hwire(2, xs[0], trunk[net], y)
-        land(net, y)
-    tracks = {"SUM": y_w + LOOP_W + 0.8, "VOUT": y_w + LOOP_W + 1.6, "AMP": y_w + LOOP_W + 2.4}
-    for row, net, x_to in ((loop, "SUM", x_sum), (loop, "VOUT", x_vout), (pullup, "AMP", trunk["AMP"])):
-        row.column_to(net, tracks[net] + 0.145)
-        hwire(2, row.column_vias(net, tracks[net])[0], x_to, tracks[net])
-        via(2, x_to, tracks[net])
-    vwire(3, x_vout, pad_high, tracks["VOUT"])
-    pin("VOUT", 3, x_vout, pad_high + 1.0)
-    y_ntap = y_w + LOOP_W + 3.2
-    pullup.column_to("VRAIL", y_ntap + 0.5)
-    ntap_y = tie("ntap1", loop.x1 - 0.5, pullup.x2 + 0.5, y_ntap, 1.0)
-    box("Metal1", pullup.x2, ntap_y - 0.15, pullup.x2 + 1.2, ntap_y + 0.15)
-    via(1, pullup.x2 + 1.0, ntap_y)
-    hwire(2, pullup.x2 + 1.0, trunk["VRAIL"], ntap_y)
-    land("VRAIL", ntap_y)
-    box("NWell", loop.x1 - 1.5, y_w - 2.0, pullup.x2 + 1.5, y_ntap + 2.0)
-    box("ThickGateOx", loop.x1 - 1.5, y_w - 2.0, pullup.x2 + 1.5, y_ntap + 2.0)
+    # RANGE SELECT AND LOOP DEVICE, in a band under the row
+    # Every device's top edge is at y_band. Drains and sources go up to the tracks and tie
+    # strips between the band and the SB bus, gates go down to the tracks below the band.
+    y_band = sb_low - 2.9
+    low, high = y_band + 0.35, y_band + 0.95
+    y_tie = y_band + 1.55
+    pitch_select = SELECT_L + SD
+    select = Row("pmosHV", x_c - 0.6 - 2 * pitch_select, y_band - SELECT_W, SELECT_L, SELECT_W,
+                 [(1, "SENSE", "SB_sense", "gb"), (1, "SENSE", "SA_sense", "ga"),
+                  (1, "SUM", "SA_force", "ga"), (1, "SUM", "SB_force", "gb")])
+    assert abs(select.xs("SA_sense")[0] - x_sa_sense) < 1e-6 and abs(select.xs("SA_force")[0] - x_sa_force) < 1e-6
+    # One implant across the break between the sense and the force pair (pSD.b)
+    box("pSD", x_sa_sense + 0.15, select.y - 0.4, x_sa_force - 0.15, select.top + 0.4)
+    loop = Row("pmosHV", select.x2 + 1.5, y_band - LOOP_W, LOOP_L, LOOP_W, [(1, "VOUT", "SUM", "GATE")])
+    hold_width = HOLD_L + SD + 0.3
+    hold = Row("pmosHV", select.x1 - 1.0 - hold_width, y_band - HOLD_W, HOLD_L, HOLD_W, [(1, "X", "E", "RUN")])
+    nor_width = 4 * (NOR_L + SD) + 0.3
+    nor_p = Row("pmosHV", hold.x1 - 1.0 - nor_width, y_band - NOR_PW, NOR_L, NOR_PW,
+                [(1, "ga", "gan", "gb"), (1, "gan", "VRAIL", "RNGB"),
+                 (1, "gbn", "VRAIL", "RNG"), (1, "gb", "gbn", "ga")])
+    nor_n_width = 2 * (2 * (NOR_L + SD) + 0.3) + 0.6
+    nor_n = Row("nmosHV", nor_p.x1 - 0.62 - 0.7 - nor_n_width, y_band - NOR_NW, NOR_L, NOR_NW,
+                [(1, "ga", "VSS", "RNGB"), (1, "ga", "VSS", "gb"),
+                 (1, "gb", "VSS", "ga"), (1, "gb", "VSS", "RNG")])
+    cap_middle = x_cc + CC_L + cap_gap / 2
+    section = Row("pmosHV", cap_middle - (SECTION_L + SD + 0.3) / 2, y_band - SECTION_W, SECTION_L,
+                  SECTION_W, [(1, "CB", "CZ", "RNG")])
+    x_cb_strap = plates[1][0] + 0.92
+    assert plates[0][1] - 0.92 + 1.0 < section.x1 and section.x2 + 1.0 < x_cb_strap
+    clamp = Row("pmosHV", x_cb_strap + 1.0, y_band - CLAMP_W, CLAMP_L, CLAMP_W, [(1, "VRAIL", "CB", "RNGB")])
+    pullup = Row("pmosHV", clamp.x2 + 1.0, y_band - PULLUP_W, PULLUP_L, PULLUP_W, [(1, "AMP", "VRAIL", "RUN")])
 
-    # POWER-DOWN SWITCHES
-    y_sw = y_ntap + 2.0 + 4.2
+    # Sense taps: SA at R1A's bottom contact on Metal1, SB at the middle of its bus on Metal2
+    vwire(1, x_sa_sense, y_band - 0.01, -0.13)
+    text("SA", 1, x_sa_sense, -0.43)
+    vwire(2, x_c, high, sb_low)
+    text("SB", 2, x_c, sb_low)
+    (x_sb_sense,) = select.column_tap("SB_sense", high)
+    hwire(2, x_sb_sense, x_c, high)
+
+    # Force wires, from R1A's contact and from the SB bus on Metal1
+    vwire(1, x_sa_force, y_band - 0.01, -0.13, FORCE_W)
+    (x_sb_force,) = select.xs("SB_force")
+    box("Metal1", x_sb_force - FORCE_W / 2, y_band - 0.01, x_sb_force + FORCE_W / 2, sb_low + 0.01)
+
+    # SUM from the force switches to MP_L; SENSE up to the pair
+    xs = select.column_tap("SUM", low) + loop.column_tap("SUM", low)
+    hwire(2, min(xs), max(xs), low)
+    (x_sense,) = select.column_to("SENSE", low + 0.145)
+    stack(x_sense, low, 1, 3)
+
+    # VOUT from MP_L to R2_01's bottom contact
+    (x_vout,) = loop.column_to("VOUT", low + 0.145)
+    stack(x_vout, low, 1, 3)
+    k_vout = chain[0]
+    hwire(3, x_vout, mid[k_vout], low)
+    vwire(3, mid[k_vout], low, pad_low)
+    cut_row(res_x[k_vout] + 0.02, res_x[k_vout] + RNET_W - 0.02, pad_low, 1, 3)
+    pin("VOUT", 3, mid[k_vout], pad_low - 2.4)
+
+    # X and E from the hold switch to their trunks on Metal4
+    for net, y in (("X", low), ("E", high)):
+        (x,) = hold.column_to(net, y + 0.145)
+        stack(x, y, 1, 4)
+        hwire(4, trunk[net], x, y)
+        land_above(net, y)
+
+    # NOR outputs and ties
+    ga_link, gb_link = nor_p.x1 - 0.82, nor_p.x1 - 0.2
+    xs = nor_n.column_tap("ga", low) + nor_p.column_tap("ga", low) + [ga_link]
+    hwire(2, min(xs), max(xs), low)
+    xs = nor_n.column_tap("gb", high) + nor_p.column_tap("gb", high) + [gb_link]
+    hwire(2, min(xs), max(xs), high)
+    ptap_y = tie("ptap1", nor_n.x1, nor_n.x2, y_tie, 0.78)
+    nor_n.column_to("VSS", ptap_y)
+    via(1, nor_n.x1 + 0.4, ptap_y)
+    hwire(2, trunk["VSS"], nor_n.x1 + 0.4, ptap_y)
+    land("VSS", ptap_y)
+    ntap_y = y_tie + 0.5
+    rail = []
+    for rows, x1, x2 in (((nor_p,), nor_p.x1, nor_p.x2), ((clamp, pullup), clamp.xs("CB")[0] + 0.45, pullup.x2 + 0.3)):
+        tie("ntap1", x1, x2, y_tie, 1.0)
+        for row in rows:
+            row.column_to("VRAIL", ntap_y)
+        x = rows[0].xs("VRAIL")[0]
+        stack(x, ntap_y, 1, 4)
+        rail.append(x)
+    hwire(4, min(rail), trunk["VRAIL"], ntap_y)
+    land_above("VRAIL", ntap_y)
+
+    # AMP pull-up, and the section switch and clamp of the Miller capacitor
+    (x,) = pullup.column_tap("AMP", low)
+    hwire(2, x, trunk["AMP"], low)
+    land("AMP", low)
+    y_strap = -0.6 - 0.6 - 0.82
+    for net, x_strap, (_, _, plate_y1, _) in (("CZ", plates[0][1] - 0.92, plates[0]), ("CB", x_cb_strap, plates[1])):
+        xs = section.column_to(net, y_strap + 0.15) + (clamp.column_to(net, y_strap + 0.15) if net == "CB" else [])
+        hwire(1, min(xs + [x_strap]) - 0.08, max(xs + [x_strap]) + 0.08, y_strap)
+        place("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1"}, x_strap, y_strap)
+        box("TopMetal1", x_strap - 0.82, y_strap, x_strap + 0.82, plate_y1 + 1.0)
+
+    # Gates, each net on its own track under the band
+    lowest = y_band - max(SELECT_W, LOOP_W, HOLD_W, SECTION_W, CLAMP_W, PULLUP_W, NOR_PW, NOR_NW)
+    tracks = {net: lowest - 0.9 - BAND_PITCH * k for k, net in enumerate(("ga", "gb", "RNGB", "RNG", "GATE", "RUN"))}
+    taps = {net: [] for net in tracks}
+    for row in (select, loop, hold, nor_p, nor_n, section, clamp, pullup):
+        for net in {gate for _, _, gate in row.fingers}:
+            taps[net] += row.gate_taps([net], -1, tracks[net])
+    for net, link in (("ga", ga_link), ("gb", gb_link)):
+        for y in (low if net == "ga" else high, tracks[net]):
+            via(2, link, y)
+        vwire(3, link, tracks[net], low if net == "ga" else high)
+        taps[net].append(link)
+    for net, y in tracks.items():
+        if net in trunk:
+            hwire(2, min(taps[net]), trunk[net], y)
+            land(net, y)
+        else:
+            hwire(2, min(taps[net]), max(taps[net]), y)
+    bottom = min(tracks.values()) - 0.6
+
+    # Wells and thick oxide of the band
+    well_top = y_tie + 1.0 + 0.62
+    box("NWell", nor_p.x1 - 0.62, lowest - 0.62, loop.x2 + 0.62, well_top)
+    box("NWell", section.x1 - 0.62, lowest - 0.62, pullup.x2 + 0.3 + 0.62, well_top)
+    box("ThickGateOx", nor_n.x1 - 1.0, bottom - 0.3, pullup.x2 + 2.0, well_top + 0.3)
+
+    # POWER-DOWN SWITCHES, above the capacitors and under the tail's tie strip
+    y_tap = max(rsp_high + 0.3, CC_W + 0.6 + 1.5 + SWITCH_W + 2.4)
+    y_sw = y_tap - SWITCH_W - 2.4
     x_sw = width - 20.0
     switches = [Row("nmosHV", x_sw + 4.0 * k, y_sw, SWITCH_L, SWITCH_W, [(1, net, "VSS", "PD")])
                 for k, net in enumerate(("VBN", "VBC"))]
@@ -346,18 +535,17 @@ def build():
         switch.column_to(net, y + 0.145)
         hwire(2, switch.column_vias(net, y)[0], trunk[net], y)
         land(net, y)
-    y_tap = y_sw + SWITCH_W + 2.4
     for switch in switches:
         switch.column_to("VSS", y_tap + 0.3)
-    y_oxide = y_sw - 2.0
+    box("ThickGateOx", x_sw - 1.5, y_sw - 1.6, switches[-1].x2 + 1.5, y_tap)
 
     # TAIL AND SINK
     # One diffusion. Two stacks (lower unit, cascode, cascode, lower unit) share their output,
     # and the pairs are ordered about the row's centre, so sink and tail share a centroid.
     units = []
     for kind in STACK_PAIRS:
-        mid, out = ("SS", "AMP") if kind == "S" else ("TS", "TAIL")
-        units += [(1, mid, "VSS", "VBN"), (1, out, mid, "VBC"), (1, out, mid, "VBC"), (1, mid, "VSS", "VBN")]
+        mid_net, out = ("SS", "AMP") if kind == "S" else ("TS", "TAIL")
+        units += [(1, mid_net, "VSS", "VBN"), (1, out, mid_net, "VBC"), (1, out, mid_net, "VBC"), (1, mid_net, "VSS", "VBN")]
     y_tail = y_tap + 0.78 + 2.3
     tail = Row("nmosHV", (width - tail_width) / 2, y_tail, TAIL_L, TAIL_W, units)
     tap_y = tie("ptap1", 0.0, width, y_tap, 0.78)
@@ -391,6 +579,18 @@ def build():
             land("AMP", y)
     y_next = tail.top + 4.6
 
+    # Row dummies to the tie strip: straight up at the ends, on Metal3 over the RSP bus inside.
+    # The Metal2 landing is drawn long and low, to keep the area rule and 0.25 from the bus.
+    for k in dummies:
+        if r1[0] < k < r1[-1]:
+            for y in (pad_high, tap_y):
+                via(1, mid[k], y)
+                via(2, mid[k], y)
+                box("Metal2", mid[k] - 0.25, y - 0.145, mid[k] + 0.25, y + 0.145)
+            vwire(3, mid[k], pad_high, tap_y)
+        else:
+            box("Metal1", mid[k] - 0.3, pad_high, mid[k] + 0.3, tap_y)
+
     # INPUT PAIR
     # ABBA over BAAB with a dummy at each row end; A gates on the outer bars (INN), B on the shared one (INP).
     x_pair = (width - pair_width) / 2
@@ -398,7 +598,7 @@ def build():
     devices = {"A": (pair_ng, "E", "TAIL", "INN"), "B": (pair_ng, "X", "TAIL", "INP")}
     rows, bars, _ = matched_block("nmosHV", x_pair + dummy_width + 1.0, y_ptap_low + 0.78 + 1.3,
                                   PAIR_L, pair_fw, PAIR_ROWS, devices, ("INN", "INP"))
-    assert rows[0].x1 < x_sum < rows[0].x2, "SUM lands on the INN bars from R1 straight below"
+    assert rows[0].x1 < x_sense < rows[0].x2, "SENSE lands on the INN bars straight above its switches"
     y_ptap_high = rows[0].top + 1.3
     ties = []
     for y in (y_ptap_low, y_ptap_high):
@@ -407,20 +607,20 @@ def build():
         hwire(2, trunk["VSS"], x_pair + 0.5, ties[-1])
         land("VSS", ties[-1])
     # Dummies: gate, drain and source to the nearer tie
-    for row, side, y_tie in ((rows[0], 1, ties[1]), (rows[-1], -1, ties[0])):
+    for row, side, y_tie_pair in ((rows[0], 1, ties[1]), (rows[-1], -1, ties[0])):
         for x in (x_pair, row.x2 + 1.0):
             dummy = Row("nmosHV", x, row.y, PAIR_L, pair_fw, [(1, "VSS", "VSS", "VSS")])
             xc = dummy.gate_contacts(["VSS"], side)[0]
-            dummy.column_to("VSS", y_tie)
+            dummy.column_to("VSS", y_tie_pair)
             edge = dummy.top if side > 0 else dummy.y
-            box("Metal1", xc - 0.3, edge + side * 0.35, xc + 0.3, y_tie)
+            box("Metal1", xc - 0.3, edge + side * 0.35, xc + 0.3, y_tie_pair)
     for net, y, y1, y2 in bars:
         box("Metal1", trunk["RSN"] - 0.15 if net == "INP" else rows[0].x1, y1, rows[0].x2, y2)
         if net == "INP":
             land("RSN", y, 1)
         else:
-            stack(x_sum, y, 1, 3)
-    vwire(3, x_sum, pad_high, max(y for net, y, _, _ in bars if net == "INN"))
+            stack(x_sense, y, 1, 3)
+    vwire(3, x_sense, low, max(y for net, y, _, _ in bars if net == "INN"))
     for row in rows:
         for net, share in (("E", 0.15), ("TAIL", 0.5), ("X", 0.85)):
             y = row.y + share * pair_fw
@@ -457,15 +657,15 @@ def build():
             land(net, y)
     y_top = y_ntap_high + 2.0
     box("NWell", x_mirror - 1.0, y_well, x_mirror + mirror_width + 1.0, y_top)
-    box("ThickGateOx", -1.0, y_oxide, width + 1.0, y_top)
+    box("ThickGateOx", -1.0, y_tap - 0.5, width + 1.0, y_top)
 
     # TRUNKS AND PINS
     # Each pin at its own height so the labels stay apart; AMP and GATE side by side at the
     # same height, because the level above joins them.
-    pins = {"VSS": 0.0, "RSN": 2.4, "VRAIL": 0.0, "VBN": 2.4, "VBC": 4.8, "PD": 7.2, "PDB": 9.6,
-            "AMP": 12.0, "GATE": 12.0}
+    pins = {"VSS": 0.0, "RSN": 2.4, "VRAIL": 0.0, "VBN": 2.4, "VBC": 4.8, "PD": 7.2, "RUN": 9.6,
+            "RNG": 12.0, "RNGB": 14.4, "AMP": 16.8, "GATE": 16.8}
     for net, x in trunk.items():
-        ends = reach[net] + ([bottom] if net in pins else [])
+        ends = reach[net] + ([bottom, bottom + pins[net] + 0.6] if net in pins else [])
         vwire(3, x, min(ends) - 0.15, max(ends) + 0.15)
         if net in pins:
             align = {"AMP": db.HAlign.HAlignRight, "GATE": db.HAlign.HAlignLeft}.get(net, db.HAlign.HAlignCenter)

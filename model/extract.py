@@ -45,25 +45,25 @@ def dc_sweep(folder, vdd):
     """Loop-device curve, R1, R2's V-I curve and the offset at full scale from core_dc."""
     try:
         vsense, columns = read_wrdata(os.path.join(folder, "dc_sweep.txt"),
-                                      ["i(vrsp)", "v(xcore.sum)", "v(amp)", "v(vout)"], either_direction=True)
+                                      ["i(vrsp)", "v(xcore.sense)", "v(amp)", "v(vout)"], either_direction=True)
     except MeasureError as error:
         raise ExtractError(str(error)) from None
     order = np.argsort(vsense)
     vsense = vsense[order]
-    current, node_sum, gate, output = (column[order] for column in columns)
+    current, node_sense, gate, output = (column[order] for column in columns)
     if not np.any(np.isclose(vsense, FULL_SCALE_POINT, rtol=1e-9)):
         raise ExtractError(f"core_dc: no point at {FULL_SCALE_POINT * 1e3:g} mV")
     if np.any(current <= 0) or np.any(np.diff(current) <= 0):
         raise ExtractError("core_dc: the R1 current does not rise with the shunt voltage")
 
-    error = node_sum - (vdd - vsense)
+    error = node_sense - (vdd - vsense)
     full = int(np.argmin(np.abs(vsense - FULL_SCALE_POINT)))
     r1 = (vsense[full] - error[full]) / current[full]
     return {
         "r1_ohm": float(r1),
         "vos_v": float(error[full]),
         "vos_at_v": FULL_SCALE_POINT,
-        "loop_device": {"current_a": current.tolist(), "vsg_v": (node_sum - gate).tolist()},
+        "loop_device": {"current_a": current.tolist(), "vsg_v": (node_sense - gate).tolist()},
         "output_curve": {"current_a": current.tolist(), "vout_v": output.tolist()},
     }
 
@@ -107,9 +107,9 @@ def loop_decks(folder):
     result = {"vsense_v": [], "a0": [], "p1_hz": [], "p2_hz": []}
     c_out = None
     for point in AMPLIFIER_POINTS:
-        frequency, (amp, gate, node_sum, output, current) = _read_complex(
-            os.path.join(folder, f"loop_{point}.txt"), ["v(amp)", "v(gate)", "v(xcore.sum)", "v(vout)", "i(vrsp)"])
-        gain = -amp / node_sum
+        frequency, (amp, gate, node_sense, output, current) = _read_complex(
+            os.path.join(folder, f"loop_{point}.txt"), ["v(amp)", "v(gate)", "v(xcore.sense)", "v(vout)", "i(vrsp)"])
+        gain = -amp / node_sense
         loop = -amp / gate
         a0, p1, p2 = amplifier_poles(frequency, gain, loop)
         for key, value in zip(("vsense_v", "a0", "p1_hz", "p2_hz"), (float(point), a0, p1, p2)):

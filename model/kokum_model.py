@@ -131,7 +131,7 @@ def transconductance(p, current):
 
 
 def feedback_factor(p, current):
-    """B, from the gate of MP_L to SUM: gm R1 / (1 + gm R1)."""
+    """B, from the gate of MP_L to SENSE: gm R1 / (1 + gm R1), gm of MP_L with its force switch."""
     gm_r1 = transconductance(p, current) * p.r1
     return gm_r1 / (1 + gm_r1)
 

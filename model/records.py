@@ -118,7 +118,7 @@ def window_deck():
 .include fixture.spice
 .include start.spice
 
-.param vs={LOAD_LEVELS[0][1] * 1e3:g}m
+.param vs={LOAD_LEVELS[0][1] * 1e3:g}m rng=0
 
 * SOURCES
 * The rail's triangle starts at its minimum, as the model's tones do. PULSE would take a zero
@@ -126,9 +126,12 @@ def window_deck():
 VRAILSET railset 0 PWL(0 {{vdd-{RIPPLE_PEAK:g}}} {period / 2 * 1e6:g}u {{vdd+{RIPPLE_PEAK:g}}} {period * 1e6:g}u {{vdd-{RIPPLE_PEAK:g}}}) r=0
 VLOADSET loadset 0 PWL({pwl})
 VENSET enset 0 {{ven}}
+VVDDLSET vddlset 0 {{vdl}}
+VRANGESET rangeset 0 {{rng*vdl}}
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
-XDUT vrail rsp rsn vout en 0 ks_channel
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XDUT vrail rsp rsn vout en vddl range 0 ks_channel
 
 .control
 set wr_singlescale

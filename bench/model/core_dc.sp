@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 * From full scale down, so that every point starts from a live loop
 dc vrsn 100m 0.1m -0.1m
-wrdata dc_sweep.txt i(vrsp) v(xcore.sum) v(amp) v(vout)
+wrdata dc_sweep.txt i(vrsp) v(xcore.sense) v(amp) v(vout)
 
 * RAIL SPAN AT 50 MV
 alterparam vs=50m

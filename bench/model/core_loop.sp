@@ -26,6 +26,6 @@ foreach point 0.001 0.01 0.05 0.1
   alterparam vs=$point
   reset
   ac dec 10 10m 100meg
-  wrdata loop_{$point}.txt v(amp) v(gate) v(xcore.sum) v(vout) i(vrsp)
+  wrdata loop_{$point}.txt v(amp) v(gate) v(xcore.sense) v(vout) i(vrsp)
 end
 .endc

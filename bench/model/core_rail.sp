@@ -24,7 +24,7 @@ foreach point 0.001 0.01 0.05 0.1
   alterparam vs=$point
   reset
   ac dec 10 10m 100meg
-  wrdata rail_{$point}.txt v(xcore.sum) v(rsn) v(vout)
+  wrdata rail_{$point}.txt v(xcore.sense) v(rsn) v(vout)
 end
 
 .endc

@@ -1,23 +1,30 @@
 # Kokum-Shunt
 
 Kokum-Shunt is a high-side current-sense amplifier for load-current telemetry on IHP SG13G2,
-built from sg13_hv devices. It takes 0 to 100 mV across an external shunt on a 3.0 to 3.6 V
-rail and drives 0 to 2 V (gain 20) into the chip's ADC. It is powered from the rail it measures,
-powers down from a 3.3 V enable and wakes up within 10 us.
+built from sg13_hv devices. It takes the voltage across an external shunt on a 3.0 to 3.6 V rail
+and drives 0 to 2 V into the chip's ADC in one of two ranges: 0 to 100 mV at a gain of 20
+(RANGE low) or 0 to 20 mV at a gain of 100 (RANGE high). It is powered from the rail it
+measures, powers down from a 3.3 V enable and wakes up within 10 us. RANGE comes from the chip's
+1.2 V logic through a level shifter that falls back to range 0 when that logic supply is lost.
 
-An error amplifier holds the shunt voltage across one rppd unit R1, and a PMOS loop device
-passes the current Vsense/R1 into twenty matched units R2 to ground, so the gain is a ratio of
-units and tracks process and temperature. The error amplifier is an NMOS pair with a PMOS
-mirror and a cascoded tail, followed by a Miller-compensated PMOS common-source stage.
+An error amplifier holds the shunt voltage across R1A (one rppd unit) in range 0 or R1B (five
+units in parallel) in range 1, and a PMOS loop device passes the current into twenty matched
+units R2 to ground, so each gain is a ratio of units and tracks process and temperature. Kelvin
+range switches pick the resistor: a force switch inside the loop carries the current, and a
+sense switch that carries none takes the amplifier's inverting input from the resistor's own
+contact. The error amplifier is an NMOS pair with a PMOS mirror and a cascoded tail, followed by
+a Miller-compensated PMOS common-source stage whose 2.4 pF loses a 1.2 pF section in range 1.
 
 ```
   rail ──┬──────── shunt ─────────┬── load
          │                        │
        VRAIL      RSP            RSN
-         │         │              │
-         │         R1             │
-         │         │ SUM          │
-         │   ┌─────┴──────────────┴─────┐
+         │       ┌─┴──┐           │
+         │      R1A  R1B (5 units)│
+         │       │SA  │SB         │
+         │   ks_rsel: force SA/SB ─ SUM, sense SA/SB ─ SENSE
+         │       │SENSE           │
+         │   ┌───┴────────────────┴─────┐
          │   │ ks_erramp                │
          │   │  M1/M2 pair, M4/M5 mirror│
          │   │  M6 gain stage, Cc + Rz  │
@@ -28,7 +35,8 @@ mirror and a cascoded tail, followed by a Miller-compensated PMOS common-source 
          │                ├──────── VOUT ──> ADC (2 pF)
          │                R2 (20 units)
          │                │
-  EN ──> ks_bias ──> VBN, VBC, PD, PDB      VSS
+  EN ──> ks_bias ──> VBN, VBC, PD, PDB, RUN       VSS
+  VDDL, RANGE ──> ks_vgood, ks_lshift ──> RNG, RNGB
 ```
 
 The drawn core, ks_core (157.5 um by 164.2 um):
@@ -44,17 +52,22 @@ The drawn core, ks_core (157.5 um by 164.2 um):
 | RSN | input | VRAIL - 0 to 100 mV | Kelvin sense of the load side, a gate only |
 | VOUT | output | 0 to 2 V | output into the ADC, source resistance R2 |
 | EN | input | 0 or 3.3 V | enable, active high |
+| VDDL | supply | 1.08 to 1.32 V | the chip's logic supply, feeds only the range shifter's input side |
+| RANGE | input, VDDL logic | 0 or 1 | 0: gain 20 for 0 to 100 mV, 1: gain 100 for 0 to 20 mV |
 | VSS | ground | 0 V | ground and substrate |
 
 ## Cells
 
 | Cell | File | Contents |
 |---|---|---|
-| ks_bias | circuit/ks_bias.spice | beta multiplier with a DC start-up, EN Schmitt input, power-down |
-| ks_erramp | circuit/ks_erramp.spice | input stage, gain stage, Miller compensation, AMP pull-up |
-| ks_rnet | circuit/ks_rnet.spice | R1 and twenty R2 units in one row |
-| ks_core | circuit/ks_core.spice | ks_erramp, ks_rnet and the loop device MP_L |
-| ks_channel | circuit/ks_channel.spice | ks_bias and ks_core |
+| ks_bias | circuit/ks_bias.spice | beta multiplier with a DC start-up, EN Schmitt input, power-down, wake-up delay (RUN) |
+| ks_vgood | circuit/ks_vgood.spice | VDDL-good detector, holds the range shifter at 0 while VDDL is low or the channel is off |
+| ks_lshift | circuit/ks_lshift.spice | one bit from VDDL logic to the rail domain, with a reset to 0 and no static current |
+| ks_erramp | circuit/ks_erramp.spice | input stage, gain stage, split Miller compensation, AMP pull-up and wake-up hold |
+| ks_rnet | circuit/ks_rnet.spice | R1A, five R1B units and twenty R2 units in one row with dummies |
+| ks_rsel | circuit/ks_rsel.spice | Kelvin range switches with make-before-break gates |
+| ks_core | circuit/ks_core.spice | ks_erramp, ks_rnet, ks_rsel and the loop device MP_L |
+| ks_channel | circuit/ks_channel.spice | ks_bias, ks_vgood, ks_lshift and ks_core |
 
 The channel's datasheet is doc/datasheet.rst.
 
