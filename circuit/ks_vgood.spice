@@ -1,53 +1,33 @@
 .subckt ks_vgood VRAIL VDDL RST PDB VSS
 
 * VDDL SENSE
-* RST rises once XMD, on VDDL, can no longer sink the load's current: near 0.6 V at tt, 0.40 to
-* 0.68 V over the corners. PDB opens the path in power-down, so RST holds every shifter at 0
+* RST rises once XMD, on VDDL, can no longer sink the load's current: at 0.57 V at tt and 0.42
+* to 0.66 V over the corners. PDB opens the path in power-down, so RST holds every shifter at 0
 * and the cell draws no current.
 XMD det VDDL dn VSS sg13_hv_nmos w=1u l=1u ng=1 ; W/L 1 passes the load's current near VT
 XME dn PDB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; enable, not limiting
 
 * POWER-DOWN
-* The load alone would take 10 us or more to lift det after a rail ramp, and RST would stay low
-* meanwhile, so XMP pulls det to the rail in power-down. XMK lifts dn, so dn never floats
-* between two off devices at DC.
-XMP det PDB VRAIL VRAIL sg13_hv_pmos w=0.3u l=0.45u ng=1 ; no path while XME is off
+* With VDDL up the load alone took up to 2.3 us (ss_cold) to lift det once PDB fell, so XMP pulls
+* det to the rail in power-down. XMK lifts dn, so dn never floats between two off devices at DC.
+XMP det PDB VRAIL VRAIL sg13_hv_pmos w=0.3u l=2u ng=1 ; long, at minimum length PDB edges stalled the time step
 XMK dn PDB VRAIL VRAIL sg13_hv_pmos w=0.3u l=0.45u ng=1 ; charges dn alone, minimum size
 
 * LOAD
-* Thirty 0.3 um by 10 um units in series, gates on VDDL, set the active current (33 nA at tt,
-* 71 nA at sf_cold). The gates see VRAIL - VDDL while VDDL is good and the full rail once it
-* falls, so the load also strengthens as VDDL drops. With the rail absent it is off.
-XML01 ld01 VDDL VRAIL VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML02 ld02 VDDL ld01 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML03 ld03 VDDL ld02 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML04 ld04 VDDL ld03 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML05 ld05 VDDL ld04 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML06 ld06 VDDL ld05 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML07 ld07 VDDL ld06 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML08 ld08 VDDL ld07 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML09 ld09 VDDL ld08 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML10 ld10 VDDL ld09 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML11 ld11 VDDL ld10 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML12 ld12 VDDL ld11 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML13 ld13 VDDL ld12 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML14 ld14 VDDL ld13 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML15 ld15 VDDL ld14 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML16 ld16 VDDL ld15 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML17 ld17 VDDL ld16 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML18 ld18 VDDL ld17 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML19 ld19 VDDL ld18 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML20 ld20 VDDL ld19 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML21 ld21 VDDL ld20 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML22 ld22 VDDL ld21 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML23 ld23 VDDL ld22 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML24 ld24 VDDL ld23 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML25 ld25 VDDL ld24 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML26 ld26 VDDL ld25 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML27 ld27 VDDL ld26 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML28 ld28 VDDL ld27 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML29 ld29 VDDL ld28 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
-XML30 det VDDL ld29 VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
+* XMLD drops a VSG below the rail, so the two 0.3 um by 10 um units on VDDL see VRAIL - VDDL
+* less about 0.8 V while VDDL is good. The active current is 3 to 68 nA over the corners, and
+* the units strengthen as VDDL falls. With the rail absent the load is off.
+* Thirty units in series with no diode drew a similar current, but their 29 inner nodes cost
+* the AC decks their operating point at ss_cold.
+XMLD dd dd VRAIL VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
+XML1 ld VDDL dd VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
+XML2 det VDDL ld VRAIL sg13_hv_pmos w=0.3u l=10u ng=1
+
+* HOLD
+* Once RST is high, XMH shorts XMLD so that det reaches the rail. Without it det rested 0.3 to
+* 0.6 V below the rail with VDDL lost, and XMB1P passed 1 to 3 nA. The stronger load also gives
+* about 0.1 V of hysteresis, so RST falls again at 0.53 to 0.75 V.
+XMH dd detb VRAIL VRAIL sg13_hv_pmos w=0.3u l=10u ng=1 ; long, shorter ones stalled the time step at PDB edges
 
 * OUTPUT
 XMB1P detb det VRAIL VRAIL sg13_hv_pmos w=0.3u l=1u ng=1 ; long, det moves slowly with VDDL

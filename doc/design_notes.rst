@@ -4,7 +4,7 @@ Design notes
 Kokum-Shunt is built in sg13_hv transistors, sized from the gm/ID tables that ``make gmid``
 builds. ks_core (the error amplifier, the resistor row and the loop device) is drawn by
 layout/ks_core.py and simulated from its Magic extraction in the channel's configuration.
-ks_bias has no layout yet and is simulated from its schematic. Each figure below names the run
+ks_bias, ks_lshift and ks_vgood have no layout yet and are simulated from their schematics. Each figure below names the run
 that made it and says whether ks_core was extracted or a schematic.
 
 Operating point
@@ -299,9 +299,9 @@ Wake-up against the shunt voltage
 ---------------------------------
 
 ``make wakeup-sweep`` times wake-up from EN at 50 % to the last sample outside 0.5 % of the final
-value, from 102 us records, ks_core extracted.
+value, from 102 us records, ks_core extracted, with the wake-up hold of ks_bias's RUN.
 
-.. list-table:: Wake-up in us
+.. list-table:: Wake-up in us, range 0
    :header-rows: 1
 
    * - Corner
@@ -310,23 +310,22 @@ value, from 102 us records, ks_core extracted.
      - 50 mV
      - 100 mV
    * - tt
-     - 8.65
-     - 2.41
-     - 1.45
-     - 1.28
+     - 15.0
+     - 3.54
+     - 2.35
+     - 2.24
    * - ss_cold
-     - 8.05
-     - 2.46
-     - 1.48
-     - 1.40
+     - 19.9
+     - 4.35
+     - 2.84
+     - 2.74
 
-At 1 mV the loop device carries a 0.2 uA signal current, and AMP must first fall from
-the rail by about 0.65 V through Cc, so wake-up grows as Vsense falls. The stronger sink of the
-gain stage shortened the 1 mV wake-up from about 20 us in the first circuit.
-
-The same records show VOUT overshooting early in the wake-up. At tt it peaks at 1.01 V at 1 mV,
-1.04 V at 10 mV and 1.21 V at 50 mV, and at ss_cold at 0.72 and 0.76 V at 1 and 10 mV, 0.23 to
-0.28 us after EN. VOUT stays inside the ADC's 0 to 2 V range, and no row judges the peak. The
+At 1 mV the loop device carries a 0.2 uA signal current. After RUN rises, AMP must fall from
+the rail by about 0.65 V through Cc, driven by the pair's small-signal current gm1 Vsense, so
+wake-up grows as Vsense falls. Before the hold, the sink pulled AMP down at once and the
+records read 8.65 and 8.05 us at 1 mV, 2.41 and 2.46 us at 10 mV and 1.45 and 1.48 us at 50 mV,
+but VOUT then overshot to 1.01 V at 1 mV, 1.04 V at 10 mV and 1.21 V at 50 mV (tt) 0.23 to
+0.28 us after EN. The records with the hold show no overshoot (see Wake-up hold), and the
 datasheet asks the ADC to wait out the wake-up time of the lowest expected Vsense.
 
 EN thresholds
@@ -509,6 +508,186 @@ ripple (tolerance 2 dB) and within 0.378 %FS at every instant after the first 5 
 0.5 %FS). The largest difference falls on the 1 us edge of the 10 to 90 mV step, where VOUT
 moves at 1.6 V/us and the model runs about 5 ns ahead. In the flat parts the two agree to
 0.01 %FS. With a time step of 0.5 ns in place of 1 ns the difference is 0.361 %FS.
+
+Second range
+------------
+
+Range 1 (RANGE high) reads 0 to 20 mV at a gain of 100 into the same 0 to 2 V. The loop holds
+the shunt voltage across R1B, five R1 units in parallel (1 kOhm), instead of R1A, so the signal
+current stays 0 to 20 uA and R2, MP_L and the amplifier's operating point are those of range 0.
+
+* **Resistor row.** The row is D R2x10 B D B B A D D B B R2x10 D, with A (R1A) at the centre and
+  B (R1B) at -4, -2, -1, +3 and +4 units from it, so R1A, R1B and R2 share one centroid. 26
+  units cannot all share the centroid of a single centre unit, so three dummies fill the centre
+  group.
+* **Kelvin switches (ks_rsel).** A force switch (4 um by 0.5 um, hv PMOS) between SA or SB and
+  SUM carries the current inside the loop, so its resistance adds no gain error. A sense switch
+  of the same size takes SENSE, the amplifier's inverting input, from the resistor's own
+  contact and carries only gate current. Each switch gate is a NOR of the range signal and the
+  other gate, so the switch that turns on closes before the other opens and the loop never
+  opens during a change.
+* **Split compensation.** Cc is two 1.2 pF sections. In range 1 a PMOS switch takes section B
+  off CZ and a second PMOS holds its free plate at VRAIL. Range 0 keeps 2.4 pF and its margins.
+* **Range shifter.** ks_lshift takes RANGE from VDDL to the rail, and ks_vgood resets it while
+  VDDL is below about 0.6 V and in power-down, so a lost logic supply leaves the channel in
+  range 0.
+* **Wiring.** The RSP bus lands on all six input units' top contacts with cut arrays on Metal1
+  doubled by Metal2, and the sense taps sit at the units' bottom contacts. tools/wiring.py
+  solves the drawn metal and cuts as a resistive network with the kit's largest sheet and cut
+  resistances (SG13G2 Process Specification, sections 2.13 and 2.14). The rppd head and its
+  contacts belong to the kit's rppd model (its end resistance), so the wiring starts at the
+  Metal1 over the head's cuts. It gives 0.33 Ohm for R1A and 0.41 Ohm for R1B against 5 and
+  1 Ohm. The current leaves the network at the sense tap rather than at the force exit, so the
+  figure includes the short stretch of bus between the two.
+
+The range 1 figures below come from ``signoff run signoff/kokum_shunt.toml`` on the tree of
+these notes, ks_core extracted and ks_bias, ks_lshift and ks_vgood as schematics, at the five
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - gain_range1
+     - 99 to 101 V/V
+     - 99.977
+     - fs_hot, 3.6 V
+   * - gain_mismatch_range1 (30 samples, mean and 3 sigma)
+     - 99 to 101 V/V
+     - 99.784 to 100.22
+     - tt
+   * - linearity_range1
+     - 0.1 %FS
+     - 0.0053
+     - ff_hot
+   * - bandwidth_range1 at 10 mV
+     - 300 kHz
+     - 452
+     - ss_cold
+   * - stability_range1
+     - 45 deg
+     - 77.9
+     - ff_hot
+   * - wakeup_range1 at 10 mV
+     - 10 us
+     - 3.72
+     - ss_cold
+   * - range_settle
+     - 20 us
+     - 23.4 (missed)
+     - fs_hot, 0.2 mV, range 1 to range 0
+   * - lshift_reset
+     - 10 us
+     - 2.35
+     - ss_cold
+   * - supply_active_range1 at 20 mV
+     - 80 uA
+     - 58.0
+     - tt
+   * - supply_off_range1
+     - 200 nA
+     - 3.49
+     - ff_hot
+   * - wiring_r1a, wiring_r1b
+     - 5 and 1 Ohm
+     - 0.33 and 0.41
+     - drawn core
+
+Range changes
+-------------
+
+``range_settle`` toggles RANGE through the shifter at 0.2, 2 and 15 mV and times VOUT to 0.5 %
+of its new final value. On the extracted core every case settles within 4.1 us at 2 and 15 mV,
+and from range 0 to range 1 within 14.1 to 17.4 us at 0.2 mV. From range 1 to range 0 at
+0.2 mV it takes 19.1 us (sf_cold), 20.0 (ss_cold), 21.5 (tt), 22.6 (ff_hot) and 23.4 us
+(fs_hot), so the row is missed at three corners and stays on the pending list. The register
+block's wait must cover 23.4 us.
+
+At light load the loop settles with the time constant Cc/(gm1 B), where the feedback factor B
+is gm_L R1, and gm_L = I/(n UT) in weak inversion, so B = Vsense/(n UT) is about 0.006 at
+0.2 mV in either range. With range 0's 2.4 pF and gm1 of about 150 uS the time constant is
+2.7 us, and 0.5 % takes 5.3 of them, 14 us, before the large-signal part of the change. The row
+could be met with more pair current or a smaller Cc in range 0, and both would change range 0
+rows that stand (range 0 with 1.2 pF measured 51 to 56 degrees of phase margin against 87 to
+91 degrees). Three attempts are recorded:
+
+1. Section B left floating in range 1, held near CZ by the off switch's own leakage. Every
+   range 1 DC deck lost its operating point to ngspice's transient fallback, and at 0.2 mV the
+   channel started with a dead loop, so no figure was made.
+2. The switch on section B's AMP side, its free plate held at VRAIL in range 1. Closing it
+   pushed the current far below its final value, and VOUT recovered in weak inversion:
+   37.9 us at tt from range 1 to range 0 at 0.2 mV.
+3. The switch on section B's CZ side, its free plate held at VRAIL in range 1 (the circuit as
+   built): 22.4 us at tt and 19.9 to 24.4 us over the five corners on the schematic, 19.1 to
+   23.4 us on the extracted core.
+
+Range records
+-------------
+
+``make range-records`` toggles RANGE at five shunt voltages and wakes the channel in range 1 at
+four, at tt and ss_cold, ks_core extracted. The target ends with an error, because the range
+change at 0.2 mV misses its 20 us at tt.
+
+.. list-table:: Settling after a RANGE edge, in us, up (range 0 to 1) and down (1 to 0)
+   :header-rows: 1
+
+   * - Corner
+     - 0.2 mV
+     - 1 mV
+     - 2 mV
+     - 5 mV
+     - 15 mV
+   * - tt
+     - 15.9 and 21.5
+     - 5.11 and 6.15
+     - 3.40 and 3.97
+     - 2.15 and 2.49
+     - 1.50 and 1.80
+   * - ss_cold
+     - 14.9 and 20.0
+     - 5.01 and 6.11
+     - 3.40 and 4.07
+     - 2.21 and 2.67
+     - 1.59 and 2.00
+
+.. list-table:: Wake-up in range 1, in us
+   :header-rows: 1
+
+   * - Corner
+     - 0.2 mV
+     - 2 mV
+     - 10 mV
+     - 20 mV
+   * - tt
+     - 40.5
+     - 7.13
+     - 3.15
+     - 2.59
+   * - ss_cold
+     - 52.1
+     - 8.57
+     - 3.72
+     - 3.07
+
+Wake-up at 0.2 mV in range 1 is slow for the reason it is slow at 1 mV in range 0: after RUN
+rises, AMP falls through Cc at gm1 Vsense. The register block's READY count has to be sized
+from these records and from the range change figures.
+
+Wake-up hold
+------------
+
+In the first core the 20 uA sink pulled AMP from the rail within 0.1 us after EN, while X, with
+M6's 3200 um^2 of gate, took about 0.5 us to leave the rail, so MP_L ran fully on first and VOUT
+peaked at 1.21 V at 50 mV and 1.01 V at 1 mV (tt). ks_bias now makes RUN: a 1.25 uA copy of the
+bias charges 0.86 pF of MIM to an inverter's threshold, about 1 us after the bias has started.
+Until RUN rises, AMP is held at VRAIL and X is tied to the diode node E, its own operating point.
+When the loop is released the gain stage is linear, and AMP slews at the pair's current into
+Cc. ``wakeup_overshoot`` reads at most 0.0019 %FS over 1, 10 and 50 mV in range 0 and 0.2 and
+2 mV in range 1 at the five corners, and ``wakeup`` at 50 mV is 1.84 to 2.92 us (it was 1.25 to
+1.48 us, the price of the hold).
 
 Design failures
 ---------------
@@ -825,6 +1004,45 @@ Model's DC sweep lost at 40 uV
    live, to 0.1 mV in 0.1 mV steps, and below that the model continues the loop device in weak
    inversion. With the fault the model bench completes at all four corners and model_bandwidth
    reads 195 to 287 kHz (``signoff sim`` of the model bench on a patched copy).
+
+Range 1 section left floating
+   With section B's plate floating in range 1 (attempt 1 under Range changes), the plate had no
+   DC path, and every range 1 DC and AC deck fell back to ngspice's transient operating point.
+   linearity_range1 read 0.96 %FS, because the first point at 0.2 mV came up with a dead loop,
+   and stability_range1 found a negative loop gain at 0.2 mV. A PMOS now holds the plate at
+   VRAIL in range 1, and every deck solves its operating point directly.
+
+Model fed from SUM
+   The model's block decks took the amplifier's input from SUM. With the force switch between
+   SUM and SA, R1 read as R1A plus the switch, and the model gave a gain of 15.3 and
+   model_agreement of 11.6 %FS at tt. The decks now read SENSE, so the loop device's curve
+   includes its force switch and B comes out as gm R1/(1 + gm (R1 + Ron)).
+
+Model fault lost the loop for one point
+   With the fault rb_at_rc_size applied, core_dc's downward sweep in 0.1 mV steps found a dead
+   loop at 0.4 mV on fs_hot and a live one below, so the model bench refused the sweep and the
+   fault gave no catch. In 0.05 mV steps every point follows from the one before, and the fault
+   takes model_bandwidth to 176 to 232 kHz at four corners.
+
+Nodesets on inner nets of the drawn core
+   The start values of the range gates (xcore.xrsel.ga and gb) named nets that the extraction
+   renames, and ngspice stopped every deck on the extracted core with a nodeset syntax error.
+   Only nets at ks_channel's level and inside the schematic cells get start values now.
+
+A trigger built from parameters
+   The range step's trigger was a B source whose expression held parameters in braces, and
+   after alterparam it stayed at a constant, so the settling measure found no edge. The trigger
+   is now a PWL source that rises with the RANGE edge.
+
+Figures of earlier transients
+   Each tran opens a plot of its own, so the worst of the five wake-up cases could not be taken
+   from vectors made in earlier plots. The worst case now names each figure by its plot
+   (tran1 to tran5).
+
+Sense tap above a via
+   The first SA tap label sat on Metal2 above the sense wire's via, so the wiring script drew the
+   current through that via and read 20.1 Ohm for R1A. The via carries no current in use. The
+   label now sits on Metal1 where the sense wire leaves R1A's contact, and R1A reads 0.33 Ohm.
 
 Continuous integration
 ----------------------

@@ -22,8 +22,9 @@ CADC vout 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-* From full scale down, so that every point starts from a live loop
-dc vrsn 100m 0.1m -0.1m
+* From full scale down, so that every point starts from a live loop. In 0.1 mV steps the
+* weakened bias of the model's fault lost the loop at 0.4 mV on fs_hot for one point.
+dc vrsn 100m 0.05m -0.05m
 wrdata dc_sweep.txt i(vrsp) v(xcore.sense) v(amp) v(vout)
 
 * RAIL SPAN AT 50 MV
