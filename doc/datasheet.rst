@@ -4,7 +4,7 @@ Kokum-Shunt datasheet
 Kokum-Shunt is a high-side current-sense amplifier for the load-current telemetry channel of a
 power-management chip on IHP SG13G2, built from sg13_hv devices. It takes 0 to 100 mV across an
 external shunt on a 3.0 to 3.6 V rail and drives a ground-referenced 0 to 2 V output, with a
-gain of 20, into the chip's ADC. It draws its own supply from the rail it measures and powers
+gain of 20, into the chip's ADC. A second range reads 0 to 20 mV at a gain of 100. It draws its own supply from the rail it measures and powers
 down between readings from a 3.3 V enable.
 
 An error amplifier holds the shunt voltage across one rppd unit R1. A PMOS loop device passes
@@ -15,6 +15,8 @@ Features
 --------
 
 * Gain of 20 V/V set by twenty rppd units against one, with no trim
+* Second range, gain 100 V/V for 0 to 20 mV, with Kelvin range switches and a range input from
+  1.2 V logic that falls back to range 0 when that supply is lost
 * Inputs and supply on the measured rail, so no separate supply is needed
 * Error amplifier with an NMOS input pair sized for its own offset and CMRR, a PMOS mirror and a
   cascoded tail, followed by a Miller-compensated gain stage
@@ -76,6 +78,14 @@ Pins
      - input
      - 0 or 3.3 V
      - enable, active high
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V
+     - the chip's logic supply, feeds only the range shifter's input side
+   * - RANGE
+     - input, VDDL logic
+     - 0 or 1
+     - 0: gain 20 for 0 to 100 mV, 1: gain 100 for 0 to 20 mV
    * - VSS
      - ground
      - 0 V
@@ -138,38 +148,42 @@ Every figure comes from the transistors unless it is marked as the model's. The 
      - Command
      - Netlist
    * - CI
-     - ``signoff run signoff/kokum_shunt.toml`` in the CI run of commit 79417e1
-     - ks_core extracted, ks_bias schematic
+     - ``signoff run signoff/kokum_shunt.toml`` in the CI run of commit 9bb974d
+     - ks_core extracted, ks_bias, ks_lshift and ks_vgood schematics
    * - drawn core
      - ``signoff run signoff/ks_core.toml`` in the same CI run
      - ks_core extracted
    * - offset-300
-     - ``make offset-300``, 300 mismatch samples at tt
+     - ``make offset-300``, 300 mismatch samples at tt, on the first circuit (commit 79417e1)
      - ks_core extracted, ks_bias schematic
    * - crossings
-     - ``make crossings``, the eight crossings of the specification's ranges
+     - ``make crossings``, the eight crossings of the specification's ranges, on the first
+       circuit (commit 79417e1)
      - ks_core extracted, ks_bias schematic
    * - wakeup-sweep
-     - ``make wakeup-sweep``, run folder build/signoff/wakeup_sweep
+     - ``make wakeup-sweep``, run folder build/signoff/wakeup_sweep, with the wake-up hold
      - ks_core extracted, ks_bias schematic
    * - en-sweep
-     - ``make en-sweep``
+     - ``make en-sweep``, on the first circuit (commit 79417e1)
      - schematic
    * - records
      - stability, rejection_sweep and noise_density at tt, as ``make datasheet`` runs them
-       (run folders build/signoff/datasheet_stability, datasheet_rejection and datasheet_noise)
+       (run folders build/signoff/datasheet_stability, datasheet_rejection and datasheet_noise),
+       on the first circuit (commit 79417e1)
      - ks_core extracted, ks_bias schematic
    * - model
      - ``make model-runs``, the model bench at the four corners (block decks and the channel
-       in one command)
+       in one command), on the first circuit (commit 79417e1)
      - ks_core extracted, ks_bias schematic, and the Python model built from them
    * - model records
-     - ``make model-linearity`` and ``make model-ripple``
+     - ``make model-linearity`` and ``make model-ripple``, on the first circuit (commit 79417e1)
      - Python model, with transistor windows at tt
 
-The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V, 125 C) and fs_hot (fs,
-3.0 V, 125 C). Typ is tt, and Min and Max span the four corners unless the conditions say
-otherwise. Rows over mismatch give the mean less and plus 3 sigma. signoff's own table marks the
+The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V, 125 C), fs_hot (fs,
+3.0 V, 125 C) and sf_cold (sf, 3.6 V, -40 C, VDDL 1.08 V). Typ is tt, and Min and Max span the
+five corners of the CI run, or the four corners of the first circuit's model runs, unless the
+conditions say otherwise. The records of the first circuit were not run again with the range
+switches, the split compensation and the wake-up hold. Rows over mismatch give the mean less and plus 3 sigma. signoff's own table marks the
 CI rows "met on the schematic" because ks_bias has no layout yet. ks_core was simulated from its
 Magic extraction in every one of them. The limit column holds the specification's limits and
 the project's own rows, and stretch rows gate nothing. The gain moves with the rail rather than with the corner, from
@@ -196,9 +210,9 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - CI
    * - Gain over mismatch
      - tt, 30 samples
-     - 19.929
+     - 19.907
      -
-     - 20.076
+     - 20.092
      - V/V
      - 19.8 to 20.2, project row
      - CI
@@ -213,8 +227,8 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
    * - Output error
      - at 10, 50 and 90 mV, share of 2 V
      - 0.0014
-     - 0.0030
-     - 0.0112
+     - 0.0029
+     - 0.0126
      - %FS
      - 1
      - CI
@@ -222,15 +236,15 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - 1 to 100 mV, no mismatch
      - 0.0005
      - 0.0017
-     - 0.0050
+     - 0.0054
      - %FS
      - 0.1
      - CI
    * - Input offset
      - tt, 30 samples
-     - -0.75
+     - -1.10
      -
-     - 0.77
+     - 1.32
      - mV
      - -2 to 2
      - CI
@@ -244,41 +258,41 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - offset-300
    * - DC rejection of the rail
      - rail swept from 3.0 to 3.6 V, 50 mV
-     - 128.6
-     - 131.5
-     - 136.7
+     - 129.1
+     - 132.9
+     - 139.8
      - dB
      - 70 min
      - CI
    * - Rail rejection
      - 100 kHz, 50 mV, referred to the input
-     - 51.1
-     - 51.9
-     - 52.7
+     - 48.7
+     - 49.7
+     - 50.4
      - dB
      - 40 min, stretch
      - CI
    * - -3 dB bandwidth
      - 50 mV, 2 pF
-     - 568.6
-     - 622.7
-     - 686.6
+     - 556.1
+     - 610.5
+     - 675.0
      - kHz
      - 300 min
      - CI
    * - Loop phase margin
      - worst of 1, 50 and 100 mV
-     - 87.0
+     - 86.7
      - 90.3
-     - 91.0
+     - 91.1
      - deg
      - 45 min
      - CI
    * - Input noise
      - 10 Hz to 100 kHz, 50 mV, from .noise
      - 6.22
-     - 6.81
-     - 7.54
+     - 6.99
+     - 7.84
      - uVrms
      - 30 max, stretch
      - CI
@@ -292,23 +306,23 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - records
    * - Wake-up
      - EN at 50 % to 0.5 % of final, 50 mV
-     - 1.25
-     - 1.45
-     - 1.48
+     - 1.84
+     - 2.35
+     - 2.92
      - us
      - 10 max
      - CI
    * - Bias start-up
      - worse of an EN edge and a 1 us rail ramp
+     - 0.72
      - 0.82
-     - 0.82
-     - 0.93
+     - 0.95
      - us
      - 5 max
      - CI
    * - Rail at which the bias starts
      - EN tied to a slowly rising rail, 90 % of the bias current
-     - 1.46
+     - 1.41
      - 1.51
      - 1.76
      - V
@@ -318,14 +332,14 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - 10 to 90 mV and back, 100 ns edges
      -
      -
-     - 4.4e-8
+     - 8.4e-8
      - % of step
      - 10 max, project row
      - CI
    * - Rail current, active
      - 100 mV, signal current included
      -
-     - 57.96
+     - 57.98
      -
      - uA
      - 80 max at tt
@@ -342,7 +356,7 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - EN low, ff_hot
      -
      -
-     - 1.43
+     - 3.49
      - nA
      - 200 max
      - CI
@@ -456,6 +470,129 @@ channel's bandwidth, and rises again beyond.
 Input noise density at 50 mV, tt, from .noise (records). The 1/f corner lies near 3 kHz, and
 the density integrates to 6.81 uVrms from 10 Hz to 100 kHz.
 
+Range 1
+-------
+
+With RANGE high the loop holds the shunt voltage across five R1 units in parallel, so the gain is
+100 V/V for 0 to 20 mV and the signal current is again 0 to 20 uA. Kelvin switches take the
+amplifier's input from the selected resistor's own contact, and 1.2 pF of the 2.4 pF Miller
+capacitor drops out for the smaller feedback factor. The figures come from the CI run (five
+corners, ks_core extracted) unless a row names the range records (``make range-records``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - Gain
+     - slope from 2 to 18 mV, at 3.0 and 3.6 V
+     - 99.977
+     -
+     - 99.995
+     - V/V
+     - 99 to 101
+     - CI
+   * - Gain over mismatch
+     - tt, 30 samples
+     - 99.758
+     -
+     - 100.27
+     - V/V
+     - 99 to 101
+     - CI
+   * - Nonlinearity
+     - 0.2 to 20 mV, least-squares line
+     -
+     - 0.0020
+     - 0.0053
+     - %FS
+     - 0.1 max
+     - CI
+   * - -3 dB bandwidth
+     - 10 mV, 2 pF
+     - 452
+     - 481
+     - 515
+     - kHz
+     - 300 min
+     - CI
+   * - Loop phase margin
+     - 0.2, 10 and 20 mV
+     - 77.9
+     - 79.2
+     -
+     - deg
+     - 45 min
+     - CI
+   * - Wake-up
+     - EN at 50 % to 0.5 % of final, 10 mV
+     - 2.55
+     - 3.15
+     - 3.72
+     - us
+     - 10 max
+     - CI
+   * - Wake-up
+     - 0.2 mV, tt and ss_cold
+     -
+     - 40.5
+     - 52.1
+     - us
+     -
+     - range records
+   * - Range change settling
+     - to 0.5 % of final, 2 and 15 mV, both directions
+     - 1.4
+     -
+     - 4.1
+     - us
+     - 20 max
+     - CI
+   * - Range change settling
+     - to 0.5 % of final, 0.2 mV, range 0 to 1 and 1 to 0
+     - 14.1
+     -
+     - 23.4
+     - us
+     - 20 max (missed)
+     - CI
+   * - Rail current, active
+     - 20 mV, signal current included, tt
+     -
+     - 58.0
+     -
+     - uA
+     - 80 max
+     - CI
+   * - Rail current, powered down
+     - VDDL on, RANGE high, ff_hot
+     -
+     -
+     - 3.49
+     - nA
+     - 200 max
+     - CI
+   * - Return to range 0 on a VDDL loss
+     - VDDL falling to 0 at 10 mV, to 0.5 % of the range 0 output
+     - 2.01
+     -
+     - 2.35
+     - us
+     - 10 max
+     - CI
+
+A range change at 0.2 mV from range 1 to range 0 takes 19.1 to 23.4 us over the corners and
+misses the project's 20 us at tt, ff_hot and fs_hot. The loop settles slowest at light load,
+where its feedback factor is smallest, and range 0 keeps its 2.4 pF. The ADC should wait at
+least 25 us after a range change, and after a wake-up the time that the lowest expected shunt
+voltage needs (53 us at 0.2 mV in range 1).
+
 Power-down and wake-up
 ----------------------
 
@@ -467,7 +604,7 @@ When EN rises, the bias starts within a microsecond and the loop settles. Wake-u
 EN at 50 % to the last sample outside 0.5 % of the final output, from 102 us records
 (wakeup-sweep).
 
-.. list-table:: Wake-up in us
+.. list-table:: Wake-up in us, range 0
    :header-rows: 1
 
    * - Corner
@@ -476,28 +613,29 @@ EN at 50 % to the last sample outside 0.5 % of the final output, from 102 us rec
      - 50 mV
      - 100 mV
    * - tt
-     - 8.65
-     - 2.41
-     - 1.45
-     - 1.28
+     - 15.0
+     - 3.54
+     - 2.35
+     - 2.24
    * - ss_cold
-     - 8.05
-     - 2.46
-     - 1.48
-     - 1.40
+     - 19.9
+     - 4.35
+     - 2.84
+     - 2.74
 
-Wake-up grows as Vsense falls. At 1 mV the loop device carries 0.2 uA, and AMP must first fall
-from the rail by about 0.65 V through the compensation capacitor.
-
-Note that VOUT overshoots during wake-up. It reaches 1.01 V at 1 mV, 1.04 V at 10 mV and 1.21 V
-at 50 mV at tt, and 0.72 V and 0.76 V at 1 and 10 mV at ss_cold, 0.23 to 0.28 us after EN
-(wakeup-sweep). VOUT stays inside the 0 to 2 V range, but the ADC must not sample before the
-wake-up time of the lowest expected Vsense has passed.
+Wake-up grows as Vsense falls. The gain stage is held at its operating point for about 1 us
+after the bias starts, and then AMP falls from the rail by about 0.65 V at 1 mV, through the
+compensation capacitor at the input pair's small-signal current. VOUT rises without overshoot
+(at most 0.002 %FS beyond its final value at 1, 10 and 50 mV in range 0 and 0.2 and 2 mV in
+range 1, CI). The ADC must not sample before the wake-up time of the lowest expected Vsense has
+passed.
 
 .. image:: datasheet_wakeup.png
    :alt: VOUT after EN at 1, 10, 50 and 100 mV, and wake-up time against Vsense
 
-VOUT after EN at tt, and wake-up time against Vsense at tt and ss_cold (wakeup-sweep).
+VOUT after EN at tt, and wake-up time against Vsense at tt and ss_cold, on the first circuit
+before the wake-up hold (wakeup-sweep of commit 79417e1). The table above supersedes its
+wake-up times.
 
 Application notes
 -----------------
@@ -533,8 +671,10 @@ Layout
 .. image:: ks_core_layout.png
    :alt: ks_core layout
 
-ks_core is 157.45 um by 164.22 um (25,856 um^2). It is drawn by layout/ks_core.py from the
+ks_core is 160.20 um by 155.00 um (24,831 um^2). It is drawn by layout/ks_core.py from the
 kit's PCells, with the input pair ABBA over BAAB with dummies, the mirror and gain stage
-interleaved unit by unit, and the resistor row D R2x10 R1 R2x10 D. The kit's KLayout DRC
-decks report no violation, LVS matches, and the extraction gives 1,838 fF of wiring (drawn
-core). ks_bias is not drawn yet and is simulated from its schematic.
+interleaved unit by unit, and the resistor row D R2x10 B D B B A D D B B R2x10 D, where A is
+R1A and B the five units of R1B. The range switches, the loop device and the wake-up switches
+sit in a band under the row, and the two Miller sections beside it. The kit's KLayout DRC decks
+report no violation, LVS matches, and the extraction gives 2,078 fF of wiring (drawn core).
+ks_bias, ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics.

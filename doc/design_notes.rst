@@ -129,6 +129,12 @@ schematic, and the op print on the schematic. signoff's table marks these runs "
 schematic", because ks_bias has no layout. The table gives the worst figure of each row at each
 crossing, from build/signoff/crossings of that target.
 
+The table below was recorded on the first circuit (commit 79417e1), before the second range.
+``make crossings`` now also runs the range 1 benches, and the crossing sf_cold of that record
+is named sf_3v0_cold, since sf_cold (3.6 V) became a corner of the channel's configuration. The
+crossings have not been run again on the circuit with the range switches, the split
+compensation and the wake-up hold.
+
 .. list-table:: Rows at the crossings, ks_core extracted, ks_bias schematic
    :header-rows: 1
 
@@ -540,8 +546,8 @@ current stays 0 to 20 uA and R2, MP_L and the amplifier's operating point are th
   1 Ohm. The current leaves the network at the sense tap rather than at the force exit, so the
   figure includes the short stretch of bus between the two.
 
-The range 1 figures below come from ``signoff run signoff/kokum_shunt.toml`` on the tree of
-these notes, ks_core extracted and ks_bias, ks_lshift and ks_vgood as schematics, at the five
+The range 1 figures below come from ``signoff run signoff/kokum_shunt.toml`` in the CI run of
+commit 9bb974d, ks_core extracted and ks_bias, ks_lshift and ks_vgood as schematics, at the five
 corners.
 
 .. list-table::
@@ -557,7 +563,7 @@ corners.
      - fs_hot, 3.6 V
    * - gain_mismatch_range1 (30 samples, mean and 3 sigma)
      - 99 to 101 V/V
-     - 99.784 to 100.22
+     - 99.758 to 100.27
      - tt
    * - linearity_range1
      - 0.1 %FS
@@ -596,6 +602,29 @@ corners.
      - 0.33 and 0.41
      - drawn core
 
+Range shifter and VDDL detector
+-------------------------------
+
+ks_lshift inverts RANGE on VDDL (1 um and 0.5 um at minimum length) and drives a pull-down pair
+against cross-coupled 0.3 um by 2 um PMOS. The binding case is a slow NMOS at VDDL 1.08 V
+against a fast PMOS at 3.6 V and -40 C (sf_cold). There the 4 um pull-down, in series with an
+equal device gated by the inverted RST, sinks 5.0 times the PMOS current at full gate drive, and
+over the corners the latch flips from an input of 0.53 V (fs_hot) to 0.69 V (ss_cold). RST pulls
+the clear side through a 1 um NMOS while the series device opens the set side, and a minimum
+PMOS lifts the node between the two to the rail, so no node floats between two off devices.
+Every state draws leakage only, at most 1.48 nA at ff_hot, picoamperes below 27 C, and 0.12 nA or
+less from VDDL with the rail absent (lshift bench, schematic, at the five corners and the seven
+crossings).
+
+ks_vgood compares an NMOS of W/L 1 on VDDL with two 0.3 um by 10 um PMOS, gates on VDDL, below a
+diode-connected unit. While VDDL is good the load sees VRAIL - VDDL less one VSG and draws 2.6
+to 68 nA (20 nA at tt). As VDDL falls the load strengthens, and RST rises at 0.42 to 0.66 V
+(0.57 V at tt). Once RST is high, a 10 um hold device shorts the diode, so the sense node reaches
+the rail and RST falls again only at 0.53 to 0.75 V. In power-down PDB opens the NMOS path and
+two PMOS lift the sense node and the node under the sense device, so the cell draws leakage
+only. After a 1 us fall of VDDL in range 1 at 10 mV, VOUT is within 0.5 % of its range 0 value
+2.0 to 2.4 us after VDDL crosses half its level (``lshift_reset`` in the CI run).
+
 Range changes
 -------------
 
@@ -603,7 +632,7 @@ Range changes
 of its new final value. On the extracted core every case settles within 4.1 us at 2 and 15 mV,
 and from range 0 to range 1 within 14.1 to 17.4 us at 0.2 mV. From range 1 to range 0 at
 0.2 mV it takes 19.1 us (sf_cold), 20.0 (ss_cold), 21.5 (tt), 22.6 (ff_hot) and 23.4 us
-(fs_hot), so the row is missed at three corners and stays on the pending list. The register
+(fs_hot) in the same CI run, so the row is missed at three corners and stays on the pending list. The register
 block's wait must cover 23.4 us.
 
 At light load the loop settles with the time constant Cc/(gm1 B), where the feedback factor B
@@ -1039,6 +1068,26 @@ Figures of earlier transients
    from vectors made in earlier plots. The worst case now names each figure by its plot
    (tran1 to tran5).
 
+Detector load and its inner nodes
+   The first detector drew 1.0 to 1.6 uA through three load units with their gates at VSS.
+   Thirty units with their gates on VDDL cut that to 16 to 71 nA, but their 29 inner nodes cost
+   the bandwidth, noise, ripple and stability decks their operating point at ss_cold, and
+   gain_range1 at sf_cold at 3.0 V. The diode-topped load of two units replaced them. Hysteresis
+   from a feedback device in the middle of the thirty-unit load had stalled the time step at
+   -40 C.
+
+Detector's sense node short of the rail
+   With the diode-topped load and VDDL lost, the sense node rested 0.3 to 0.6 V below the rail,
+   and the first inverter passed 1 to 3 nA. The hold device that shorts the diode once RST is
+   high mends it. At 2 um long it stalled the time step on PDB edges, and at 10 um it does not.
+   A minimum-length power-down pull-up stalled the time step on PDB edges too, and 2 um fixed
+   it. Without that pull-up the sense node took up to 2.3 us to rise when PDB fell with VDDL up.
+
+Powered-down start of the lshift bench
+   The powered-down operating point at ss_cold failed or passed with the order of the netlist,
+   so the lshift deck starts from zero with a rail ramp (uic). It runs at reltol 1e-4, because
+   the default tolerance lost the time step at the range change at the ff_hot_res_wcs crossing.
+
 Sense tap above a via
    The first SA tap label sat on Metal2 above the sense wire's via, so the wiring script drew the
    current through that via and read 20.1 Ohm for R1A. The via carries no current in use. The
@@ -1049,17 +1098,34 @@ Continuous integration
 
 The CI time is measured on a clean clone by ``.ci/run``, which builds the gm/ID tables and the
 layout, runs the project's tests and the own rules check, and then ``signoff run`` on the
-channel's configuration (four corners, 30 mismatch samples, the model bench and the two planted
-circuit faults), the margin configuration and the analog configuration of ks_core (DRC, LVS,
-extraction, the gain row and the planted layout fault).
+channel's configuration (five corners, 30 mismatch samples for the offset and for the range 1
+gain, the model bench, the wiring command and the three planted circuit faults), the margin
+configuration and the analog configuration of ks_core (DRC, LVS, extraction, the gain row and
+the planted layout fault).
 
-The run of commit 79417e1, in a clone outside the project's tree with an empty HOME, printed a
-CI time of 274 s. The tests (351) passed. Every configuration ended in SIGNOFF PASS. The
-channel's configuration met its 25 rows (two of them stretch rows) and caught both planted
-circuit faults, the start-up fault by supply_off and the model's fault by model_bandwidth. The
-margin configuration passed, and so did ks_core's analog configuration, with its layout fault
-caught by LVS. With no locked limits beside that clone it compared no lock, and
-``signoff lock`` in the project's own tree gives LOCK PASS. signoff noted a transient operating
-point in the startup and railstart benches (see above). It also noted that it takes the model
-bench's figures as printed, so the model's equations and the bench's comparisons have their own
-tests (tests/test_kokum_model.py).
+The run of commit 9bb974d, in a clone outside the project's tree with an empty HOME, printed a
+CI time of 1161 s (917 s of it the channel's rows and 196 s its faults). The tests (387)
+passed. The channel's configuration ended in SIGNOFF OPEN: 35 of its 36 rows were met, and
+range_settle, which is on the pending list, was missed at 23.4 us (fs_hot, 0.2 mV). The three
+planted faults were caught: the start-up fault by supply_off, the model's fault by
+model_bandwidth and the range switch fault by gain_range1 (39.1 V/V at tt in a ``signoff sim``
+run of the patched copy). The margin
+configuration and the analog configuration of ks_core ended in SIGNOFF PASS. With no locked
+limits beside that clone it compared no lock, and ``signoff lock`` in the project's own tree
+gives LOCK PASS. signoff noted a transient operating point in the startup and railstart
+benches, as before, and that it takes the model and wiring commands' figures as printed, so
+both have their own tests.
+
+The CI time grew from 274 s because of the fifth corner and the range 1 benches. The range
+change bench alone runs six 44 us transients a corner, and the wake-up overshoot bench five of
+62 us.
+
+The main job, ``make``, now runs every row bench of both ranges at tt in one ``signoff sim``
+call with a job for each core, and ends with the table of rows and verdicts. On a clean clone of
+commit 9bb974d with 8 cores it took 374 s (6 min 15 s), against 6 min 16 s for the fifteen
+benches of range 0 run one after another before. The call now holds 25 benches, the range 1
+rows' own settings (three shunt voltages of the range change bench, range 1 at 10 mV for the
+bandwidth and wake-up benches), 60 mismatch samples and the model bench, so the parallel run
+made room for the second range rather than a shorter wait. It exited with an error, because
+range_settle is missed at tt (21.5 us).
+
