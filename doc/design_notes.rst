@@ -641,17 +641,18 @@ is gm_L R1, and gm_L = I/(n UT) in weak inversion, so B = Vsense/(n UT) is about
 2.7 us, and 0.5 % takes 5.3 of them, 14 us, before the large-signal part of the change. The row
 could be met with more pair current or a smaller Cc in range 0, and both would change range 0
 rows that stand (range 0 with 1.2 pF measured 51 to 56 degrees of phase margin against 87 to
-91 degrees). Three attempts are recorded:
+91 degrees, ``signoff sim`` of the stability bench on a copy with section B kept out,
+schematic). Three attempts are recorded, each a ``signoff sim`` of the rangestep bench:
 
 1. Section B left floating in range 1, held near CZ by the off switch's own leakage. Every
    range 1 DC deck lost its operating point to ngspice's transient fallback, and at 0.2 mV the
    channel started with a dead loop, so no figure was made.
 2. The switch on section B's AMP side, its free plate held at VRAIL in range 1. Closing it
    pushed the current far below its final value, and VOUT recovered in weak inversion:
-   37.9 us at tt from range 1 to range 0 at 0.2 mV.
+   37.9 us at tt from range 1 to range 0 at 0.2 mV (schematic).
 3. The switch on section B's CZ side, its free plate held at VRAIL in range 1 (the circuit as
    built): 22.4 us at tt and 19.9 to 24.4 us over the five corners on the schematic, 19.1 to
-   23.4 us on the extracted core.
+   23.4 us on the extracted core (CI run of 9bb974d).
 
 Range records
 -------------
@@ -714,9 +715,10 @@ peaked at 1.21 V at 50 mV and 1.01 V at 1 mV (tt). ks_bias now makes RUN: a 1.25
 bias charges 0.86 pF of MIM to an inverter's threshold, about 1 us after the bias has started.
 Until RUN rises, AMP is held at VRAIL and X is tied to the diode node E, its own operating point.
 When the loop is released the gain stage is linear, and AMP slews at the pair's current into
-Cc. ``wakeup_overshoot`` reads at most 0.0019 %FS over 1, 10 and 50 mV in range 0 and 0.2 and
-2 mV in range 1 at the five corners, and ``wakeup`` at 50 mV is 1.84 to 2.92 us (it was 1.25 to
-1.48 us, the price of the hold).
+Cc. In the CI run of 9bb974d (ks_core extracted) ``wakeup_overshoot`` reads at most 0.0019 %FS
+over 1, 10 and 50 mV in range 0 and 0.2 and 2 mV in range 1 at the five corners, and ``wakeup``
+at 50 mV is 1.84 to 2.92 us. The CI run of 79417e1 gave 1.25 to 1.48 us, so that is the price
+of the hold.
 
 Design failures
 ---------------
@@ -1037,21 +1039,23 @@ Model's DC sweep lost at 40 uV
 Range 1 section left floating
    With section B's plate floating in range 1 (attempt 1 under Range changes), the plate had no
    DC path, and every range 1 DC and AC deck fell back to ngspice's transient operating point.
-   linearity_range1 read 0.96 %FS, because the first point at 0.2 mV came up with a dead loop,
+   linearity_range1 read 0.96 %FS at tt (``signoff sim``, schematic), because the first point
+   at 0.2 mV came up with a dead loop,
    and stability_range1 found a negative loop gain at 0.2 mV. A PMOS now holds the plate at
    VRAIL in range 1, and every deck solves its operating point directly.
 
 Model fed from SUM
    The model's block decks took the amplifier's input from SUM. With the force switch between
    SUM and SA, R1 read as R1A plus the switch, and the model gave a gain of 15.3 and
-   model_agreement of 11.6 %FS at tt. The decks now read SENSE, so the loop device's curve
+   model_agreement of 11.6 %FS at tt (``signoff sim`` of the model bench, schematic). The decks now read SENSE, so the loop device's curve
    includes its force switch and B comes out as gm R1/(1 + gm (R1 + Ron)).
 
 Model fault lost the loop for one point
    With the fault rb_at_rc_size applied, core_dc's downward sweep in 0.1 mV steps found a dead
    loop at 0.4 mV on fs_hot and a live one below, so the model bench refused the sweep and the
    fault gave no catch. In 0.05 mV steps every point follows from the one before, and the fault
-   takes model_bandwidth to 176 to 232 kHz at four corners.
+   takes model_bandwidth to 176 to 232 kHz at four corners (``signoff sim`` of the model bench
+   on a patched copy, ks_core extracted), and the CI run of 9bb974d caught it.
 
 Nodesets on inner nets of the drawn core
    The start values of the range gates (xcore.xrsel.ga and gb) named nets that the extraction
@@ -1090,7 +1094,7 @@ Powered-down start of the lshift bench
 
 Sense tap above a via
    The first SA tap label sat on Metal2 above the sense wire's via, so the wiring script drew the
-   current through that via and read 20.1 Ohm for R1A. The via carries no current in use. The
+   current through that via and read 20.1 Ohm for R1A (tools/wiring.py on the drawn core). The via carries no current in use. The
    label now sits on Metal1 where the sense wire leaves R1A's contact, and R1A reads 0.33 Ohm.
 
 Continuous integration
