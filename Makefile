@@ -6,6 +6,7 @@ PYTHON ?= python3
 
 ROW_BENCHES := channel gain linearity offset rejection bandwidth wakeup supply powerdown stability startup railstart step noise ripple \
 	gain_range1 linearity_range1 stability_range1 rangestep wakeup_overshoot supply_range1 powerdown_range1 lshift wiring model
+MARGIN_BENCHES := op trimstep trim
 JOBS ?= $(shell nproc)
 
 .PHONY: all typical setup test gmid op bias signoff layout layout-png $(addprefix bench-,$(ROW_BENCHES))
@@ -16,14 +17,17 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # MAIN JOB
-# Every row bench of both ranges at the typical corner in one call, with ks_core extracted, then
-# the table of rows and verdicts with the range that each row is taken in.
+# Every row bench of both ranges at the typical corner, with ks_core extracted, and the pair
+# margins and the offset trim on the schematic core, then the tables of rows and verdicts with
+# the range that each row is taken in.
 typical: setup layout
 	@mkdir -p build
 	@status=0; \
 	signoff sim $(CONFIG) $(ROW_BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical > build/typical.txt 2>&1 || status=1; \
-	grep -v '^row\|^Not a sign-off' build/typical.txt; \
+	signoff sim $(MARGIN) $(MARGIN_BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical_margin > build/typical_margin.txt 2>&1 || status=1; \
+	grep -hv '^row\|^Not a sign-off' build/typical.txt build/typical_margin.txt; \
 	$(PYTHON) tools/range_table.py build/signoff/typical/spec/table.md || status=1; \
+	$(PYTHON) tools/range_table.py build/signoff/typical_margin/spec/table.md || status=1; \
 	exit $$status
 
 # TESTS AND SIGN-OFF
@@ -71,15 +75,17 @@ layout-png: layout
 # Each target keeps signoff's output under build/ and prints the rows, misses included. A miss or
 # a failed run still ends the target with an error, after everything has run.
 CROSSING_CORNERS := fs_cold,fs_hot,ff_3v0_hot,ss_3v0_hot,ss_cold_res_bcs,ff_hot_res_wcs,sf_3v0_cold,sf_hot
-RECORD_BENCHES := $(filter-out offset model wiring,$(ROW_BENCHES)) bias
+RECORD_BENCHES := $(filter-out offset trim model wiring,$(ROW_BENCHES)) bias
 
-.PHONY: crossings offset-300 wakeup-sweep range-records
+.PHONY: crossings offset-300 trim-300 trim-extracted wakeup-sweep range-records
 crossings:
 	@mkdir -p build
 	@status=0; \
 	signoff sim $(CROSSINGS) $(RECORD_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings > build/crossings.txt 2>&1 || status=1; \
 	signoff sim $(CROSSINGS) op --schematic --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings_op > build/crossings_op.txt 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) trimstep --schematic --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings_trim > build/crossings_trim.txt 2>&1 || status=1; \
 	grep -h '^row' build/crossings.txt; \
+	grep -h '^trimstep' build/crossings_trim.txt; \
 	grep -hE '^op .*(m1|m2)_margin_ut' build/crossings_op.txt | sed -E 's/, (m[3-9]|mpl|a0).*//'; \
 	exit $$status
 
@@ -96,6 +102,21 @@ wakeup-sweep:
 	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at vs=1m,10m,50m,100m --at tend=102u -j 4 --out build/signoff/wakeup_sweep > build/wakeup_sweep.txt 2>&1 || status=1; \
 	grep -h '^wakeup_sweep' build/wakeup_sweep.txt; \
 	exit $$status
+
+# The trim search over 300 mismatch samples at tt: the searched code and the residual at 27, -40
+# and 125 C in both ranges, each sample's figures in its run.log
+trim-300:
+	@mkdir -p build
+	@status=0; \
+	signoff sim $(MARGIN) trim --corner tt --samples 300 -j 4 --out build/signoff/trim_300 > build/trim_300.txt 2>&1 || status=1; \
+	grep -h '^row\|mismatch' build/trim_300.txt; \
+	exit $$status
+
+# The trim's 128 codes on the extracted core at tt, against the schematic core of the CI rows
+trim-extracted: layout
+	@mkdir -p build
+	signoff sim $(CROSSINGS) trimstep --corner tt --out build/signoff/trim_extracted > build/trim_extracted.txt 2>&1 || (tail -20 build/trim_extracted.txt; exit 1)
+	@grep -h '^trimstep' build/trim_extracted.txt
 
 # Range changes at five shunt voltages and the range 1 wake-up at four, at tt and ss_cold
 range-records:

@@ -14,7 +14,7 @@ VRANGESET rangeset 0 0
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
-XDUT vrail rsp rsn vout en vddl range 0 ks_channel
+XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
 * Output against 20 times the shunt voltage at the pins
 BERR err 0 V=v(vout)-20*(v(rsp)-v(rsn))

@@ -14,7 +14,7 @@ VRANGESET rangeset 0 {rng*vdl}
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
-XDUT vrail rsp rsn vout en vddl range 0 ks_channel
+XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 BIN vin 0 V=v(rsp)-v(rsn)
 
 * Default reltol times 2 V is the whole 2 mV linearity limit.

@@ -16,7 +16,7 @@ VRANGESET rangeset 0 PWL(0 0 {trange} 0 {trange+10n} {vdl} {tdrop} {vdl} {tdrop+
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
-XDUT vrail rsp rsn vout en vddl range 0 ks_channel
+XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
 BVSENSE vsense 0 V=v(rsp)-v(rsn)
 * VDDL loss as a rising share of its level, for the 50 % trigger

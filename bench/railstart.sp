@@ -15,7 +15,7 @@ VRANGESET rangeset 0 0
 
 XBOARD railset loadset railset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
-XDUT vrail rsp rsn vout en vddl range 0 ks_channel
+XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
 .control
 save v(railset) v(vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]

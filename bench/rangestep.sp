@@ -15,7 +15,7 @@ VRANGESET rangeset 0 PWL(0 {rng*vdl} {ton} {rng*vdl} {ton+10n} {(1-rng)*vdl})
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
-XDUT vrail rsp rsn vout en vddl range 0 ks_channel
+XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
 * Trigger that rises with the RANGE edge in either direction
 VEDGE edge 0 PWL(0 0 {ton} 0 {ton+10n} 1)

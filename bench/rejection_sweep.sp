@@ -14,7 +14,7 @@ VRANGESET rangeset 0 {rng*vdl}
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
-XDUT vrail rsp rsn vout en vddl range 0 ks_channel
+XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
 .control
 set wr_singlescale

@@ -18,7 +18,7 @@ XLOGIC vddlset rangeset vddl range 0 ks_logic
 XBIAS vrail en vbn vbc pd pdb run 0 ks_bias
 XVGOOD vrail vddl rst pdb 0 ks_vgood
 XLSR vddl vrail range rst rng rngb 0 ks_lshift
-XCORE vrail rsp rsn vout amp gate vbn vbc pd run rng rngb 0 ks_core
+XCORE vrail rsp rsn vout amp gate vbn vbc pd pdb run rng rngb 0 0 0 0 0 0 0 0 ks_core
 
 * PROBE
 * Voltage source from the driving node to the driven one, current into the driving node

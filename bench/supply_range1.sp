@@ -12,7 +12,7 @@ VRANGESET rangeset 0 PWL(0 0 0.5u 0 0.51u {vdl})
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
-XDUT vrail rsp rsn vout en vddl range 0 ks_channel
+XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 BVSENSE vsense 0 V=v(rsp)-v(rsn)
 
 .control

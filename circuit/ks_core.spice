@@ -1,10 +1,11 @@
+.include ks_trim.spice
 .include ks_erramp.spice
 .include ks_rnet.spice
 .include ks_rsel.spice
 
-.subckt ks_core VRAIL RSP RSN VOUT AMP GATE VBN VBC PD RUN RNG RNGB VSS
+.subckt ks_core VRAIL RSP RSN VOUT AMP GATE VBN VBC PD PDB RUN RNG RNGB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VSS
 
-XAMP VRAIL SENSE RSN AMP VBN VBC PD RUN RNG RNGB VSS ks_erramp
+XAMP VRAIL SENSE RSN AMP VBN VBC PD PDB RUN RNG RNGB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VSS ks_erramp
 XRNET RSP SA SB VOUT VSS ks_rnet
 XRSEL VRAIL SA SB SUM SENSE RNG RNGB VSS ks_rsel
 

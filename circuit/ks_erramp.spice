@@ -1,4 +1,4 @@
-.subckt ks_erramp VRAIL INN INP AMP VBN VBC PD RUN RNG RNGB VSS
+.subckt ks_erramp VRAIL INN INP AMP VBN VBC PD PDB RUN RNG RNGB T0 T1 T2 T3 T4 T5 T6 VSS
 
 * INPUT PAIR
 * Four 240 um^2 units a side (10 um fingers at L 2 um), 960 um^2 and W/L 240 a side.
@@ -23,6 +23,9 @@ XM2D X INP TAIL VSS sg13_hv_nmos w=120u l=2u ng=12
 * Its VSG of 0.62 V at tt sets VDS of M1 and M2, which keep 7.3 UT above VDSsat at fs, 3.0 V, 125 C.
 XM4 E E VRAIL VRAIL sg13_hv_pmos w=400u l=2u ng=40 ; diode, 10 um fingers
 XM5 X E VRAIL VRAIL sg13_hv_pmos w=400u l=2u ng=40
+
+* OFFSET TRIM
+XTRIM VRAIL E X T0 T1 T2 T3 T4 T5 T6 VBN PD PDB VSS ks_trim
 
 * TAIL, 4 units of 2.5 uA with cascodes
 * Table nmos tt L 4 um, 27 C, VSB 0, VDS 0.5 V, ID/W 1.25 A/m gives gm/ID 5.9 S/A, gds/ID 0.041 /V,

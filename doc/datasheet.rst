@@ -21,6 +21,8 @@ Features
 * Error amplifier with an NMOS input pair sized for its own offset and CMRR, a PMOS mirror and a
   cascoded tail, followed by a Miller-compensated gain stage
 * Power-down from a Schmitt-trigger EN input, with a bias start-up that also works on a slow rail
+* Seven-bit offset trim from 1.2 V logic, about 31 uV a code, with a step that holds within
+  10 % from -40 to 125 C
 * Drawn core (ks_core) with a common-centroid input pair and interdigitated resistor units
 
 Block diagram
@@ -81,11 +83,15 @@ Pins
    * - VDDL
      - supply
      - 1.08 to 1.32 V
-     - the chip's logic supply, feeds only the range shifter's input side
+     - the chip's logic supply, feeds only the shifters' input side
    * - RANGE
      - input, VDDL logic
      - 0 or 1
      - 0: gain 20 for 0 to 100 mV, 1: gain 100 for 0 to 20 mV
+   * - TRIM0 to TRIM6
+     - input, VDDL logic
+     - two's complement, -64 to 63
+     - offset trim, TRIM6 the sign bit, 0 for no trim
    * - VSS
      - ground
      - 0 V

@@ -720,6 +720,161 @@ over 1, 10 and 50 mV in range 0 and 0.2 and 2 mV in range 1 at the five corners,
 at 50 mV is 1.84 to 2.92 us. The CI run of 79417e1 gave 1.25 to 1.48 us, so that is the price
 of the hold.
 
+Offset trim
+-----------
+
+ks_trim sits inside ks_erramp and moves the input offset in steps of about 31 uV. Seven
+binary-weighted groups of NMOS unit currents are each steered into the diode node E or the
+mirror output X. A unit moved from X to E changes the pair's current difference by twice the
+unit, so the step referred to the input is 2 Iu/gm1, and the unit current is 2.3 nA at tt
+(gm1 about 150 uS). TRIM is a two's complement code. Bits 0 to 5 steer to E when set, bit 6
+steers to X when set, and one fixed unit always goes to X, so E and X each carry 64 units at
+code 0 and no unit is left unbalanced (design review M3). Seven more ks_lshift cells take
+TRIM0 to TRIM6 from VDDL, and ks_vgood resets them with RANGE, so a lost VDDL or power-down
+returns the trim to code 0.
+
+* **Units.** Every unit, and the 128-finger diode that sets their current, is a 1 um by 4 um
+  hv NMOS finger in weak inversion, so the ratios hold at 2.3 nA. The steering switch that is
+  on runs as a cascode over its units, which keeps E and X at high resistance.
+* **Array.** The 256 fingers are drawn in eight rows of sixteen two-finger slots with dummy
+  fingers at the row ends. Each row mirrors the row opposite it about the array's centre, so
+  bits 2 to 6 and the diode share one centroid, and bits 6 and 5 are interleaved with the
+  diode in every row. The array sits above the mirror block and made ks_core 166.97 by
+  228.14 um (it was 160.2 by 155.0 um).
+* **Power-down.** PD pulls the units' gate node to VSS and PDB turns the reference's follower
+  off, so no trim current flows while the channel is off, whatever the code.
+
+Step over temperature
+~~~~~~~~~~~~~~~~~~~~~
+
+The trim is set once at 27 C, so the step must hold its value at -40 and 125 C, where the
+untrimmed offset, mostly threshold mismatch, barely moves. We measured the step at both ends
+before sizing the reference. In a scratch deck of the channel on the schematic core, with code
+-64 and 63 at each temperature, the pair's gm1 came out 9 % higher at -40 C and 3 % lower at
+125 C than at 27 C (tt), so the unit current has to be nearly flat.
+
+1. **A copy-like reference.** The first reference put two PMOS diodes of 2 um by 2 um on a
+   0.6 uA copy of the bias and held a 2 um by 2 um follower's source across 1.77 MOhm of rhigh.
+   The stack's overdrive rose with the bias current, so the 0.88 V across R fell by only
+   0.45 mV/K, and rhigh's -2300 ppm/K made the current rise about as fast as the bias. The step
+   was 50.4 uV at tt, 17 % low at -40 C and 22 % high at 125 C, and 44.0 to 60.6 uV over the
+   five corners at 27 C.
+2. **VSG/R, as built.** The stack is 10 um by 2 um, in weak inversion, where its VSG falls
+   steeply with temperature, and the follower is 1 um by 4 um, in strong inversion. The 0.55 V
+   across R now falls by 1.2 mV/K, and with rhigh's own coefficient the unit current is
+   within 3 % over temperature (2.33 nA at 27 C, ``ngspice`` operating points of ks_bias and
+   ks_trim, tt). The step is 27.9 to 36.9 uV over the five corners at 27 C, 6.8 to 9.4 %
+   lower at -40 C and -1.6 to +2.2 % off at 125 C.
+
+A current copied from the tail would have kept the step's spread over process smaller, but it
+would have carried the step's full proportionality to absolute temperature. rhigh's sheet
+spreads by about 25 % between its corners, and the reference's VSG partly follows it, so the
+step still lands inside 24 to 40 uV at every corner.
+
+Results
+~~~~~~~
+
+The trim's rows run in the margin configuration, on the schematic core. Each code is a fresh
+operating point with gmin stepping, about 1.5 s on the schematic and 7 to 8 s on the extracted
+core, whose array is 274 separate fingers. 128 codes at five corners and some 25 solves for each
+of 30 samples would have added well over an hour to CI on the extracted core. Extraction here
+carries capacitance only, so the DC figures of the two netlists differ only by the mismatch
+draws of the split fingers. ``make trim-extracted`` runs the 128 codes on the extracted core at
+tt outside CI.
+
+The following figures are from the ``signoff sim`` runs of the trimstep bench at the five
+corners (schematic core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_cold
+   * - Step at 27 C (uV)
+     - 31.5
+     - 31.2
+     - 33.0
+     - 36.9
+     - 27.9
+   * - Worst DNL (steps)
+     - -0.071
+     - -0.063
+     - -0.089
+     - -0.068
+     - -0.080
+   * - Reach up and down (mV)
+     - 1.99, 2.02
+     - 1.97, 2.00
+     - 2.08, 2.11
+     - 2.33, 2.36
+     - 1.76, 1.79
+   * - Step at -40 C against 27 C (%)
+     - -8.3
+     - -9.4
+     - -6.8
+     - -7.7
+     - -8.6
+   * - Step at 125 C against 27 C (%)
+     - +0.5
+     - +2.2
+     - -1.6
+     - +0.2
+     - +0.4
+   * - Offset at code 0 (uV)
+     - -7.3
+     - -7.2
+     - -7.2
+     - -9.4
+     - -5.2
+
+At code 0 the trim shifts the offset by about a quarter of a step. The offset bench at tt
+without mismatch reads +3.5 uV on the channel before the trim (``signoff sim`` of the offset
+bench on commit 3a966a4, schematic) and -3.8 uV with the trim at code 0, and range 1's output
+at 2 mV moves by -7.1 uV referred to the input (gain_range1 bench, same runs). The difference
+is the E and X nodes' small voltage difference acting on the units' drains.
+
+The trim bench searches the code at 27 C in range 1 for each of 30 mismatch samples at tt
+(bisection, then the nearer of the two codes that bracket zero) and reads the residual at 27,
+-40 and 125 C in both ranges, with the untrimmed offset beside it.
+
+Over the 30 samples of that bench (``signoff sim`` in the margin configuration, schematic core)
+the untrimmed offset in range 1 at 27 C has a mean of -2.9 uV and a sigma of 349 uV, and it
+moves little with temperature (sigma 352 uV at -40 C and 343 uV at 125 C). The searched codes
+run from -22 to 23. The rows take, at each temperature, the range further from zero:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit (uV)
+     - Mean (uV)
+     - Sigma (uV)
+     - Mean - 3 sigma to mean + 3 sigma (uV)
+   * - trimmed_offset, 27 C
+     - 100
+     - 0.4
+     - 12.3
+     - -36.4 to 37.2
+   * - trimmed_offset_cold, -40 C
+     - 250
+     - 2.7
+     - 39.0
+     - -114.4 to 119.8
+   * - trimmed_offset_hot, 125 C
+     - 250
+     - -3.7
+     - 26.3
+     - -82.5 to 75.1
+
+At 27 C the residual is the quantisation of a 31 uV step, so its sigma (11.1 uV in either
+range) is close to a uniform spread of one step. The cold residual is larger than the hot one
+because the step is 8 % smaller at -40 C, so the trim corrects about 8 % less of each sample's
+offset there.
+
 Design failures
 ---------------
 
@@ -1096,6 +1251,41 @@ Sense tap above a via
    The first SA tap label sat on Metal2 above the sense wire's via, so the wiring script drew the
    current through that via and read 20.1 Ohm for R1A (tools/wiring.py on the drawn core). The via carries no current in use. The
    label now sits on Metal1 where the sense wire leaves R1A's contact, and R1A reads 0.33 Ohm.
+
+Trim step proportional to temperature
+   The first trim reference (a 2 um by 2 um PMOS stack on a bias copy, a 2 um by 2 um follower
+   and 1.77 MOhm of rhigh) gave a step 17 % low at -40 C and 22 % high at 125 C (50.4 uV at tt,
+   scratch deck of the channel on the schematic core). The stack's overdrive rose with the bias
+   and cancelled most of its VSG's fall. The stack now runs in weak inversion and the follower in
+   strong inversion, and the step holds within -9.4 to +2.2 % (section Offset trim).
+
+Code sweep lost the loop
+   A DC sweep of the trim code from -64 to 63 aborted with a timestep failure at some codes
+   (code 17 on the schematic, -55 on the drawn core), because each code flips latches in the
+   TRIM shifters and the solve from the previous code found no Newton path. The trimstep bench
+   now solves each code as its own operating point.
+
+Control vectors named like nodes
+   The trim search's bisection kept its trial code in a vector named ``code``, which is also a
+   node of the deck, so after each sweep the name read the node's two-point vector and the loop
+   never ended (stopped after 600 s, ``ngspice`` on the schematic bench). The search's vectors
+   now have names that no node uses.
+
+DC solves at -40 and 125 C
+   In some mismatch samples the trim bench's solve at -40 or 125 C failed, and in two of them
+   ngspice's transient fallback stalled for more than ten minutes, with the rhigh chain's inner
+   nodes named in singular-matrix warnings (``signoff sim`` of the trim bench, 30 samples,
+   schematic core). Three changes were tried in turn. Moving the temperature in steps of 20 to
+   35 K and retrying a failed sweep left three samples failing. Putting the rhigh segments in an
+   n-well at VRAIL, so their body terminal is no longer 3 V below them, cleared those three and
+   left two others failing, because the mismatch draws moved with the netlist. A 1 pS shunt from every node to ground (``gshunt``) in the two trim
+   decks cleared both, and the 30 samples then ran with no failed solve. The shunt adds at most
+   3.6 pA at a node, against 2.3 nA in a unit.
+
+A substituted name in a condition
+   The search's clamp step tested ``{$end}_known`` in an ``if``, which ngspice does not
+   substitute there, so it printed a warning in every sample and signoff voided all 30 runs. The
+   two clamp checks are now written out.
 
 Continuous integration
 ----------------------

@@ -6,7 +6,9 @@ the specification and the locked limits. A second reading of the plan added case
 circuit was then read and simulated outside CI at the crossings, which gave cases R14 to R18, and
 the plan for the drawn core gave V1 and V2, and the plan for the model gave V3 to V5. The drawn
 and modelled channel gave R19, and the plan for the second range and the offset trim gave M1 to
-M8. The table keeps each fault with its fix and the test or run that covers it now.
+M8. The second range as built gave R20 to R23, and the plan for clean transients and the hard
+macro gave N1 to N4. The table keeps each fault with its fix and the test or run that covers it
+now.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +219,16 @@ M8. The table keeps each fault with its fix and the test or run that covers it n
    * - M3
      - Six trim bits cannot meet the step and reach rows together.
      - serious
-     - Seven bits, the step taken as 2 Iu/gm1, no unit unbalanced at code 0.
-     - Not built yet. The offset trim is on the pending list.
+     - Seven bits, the step taken as 2 Iu/gm1, no unit unbalanced at code 0. ks_trim steers
+       bits 0 to 5 to E when set and bit 6 to X when set, with one fixed unit at X, so E and X
+       each take 64 units at code 0. The unit current is VSG/R on rhigh, so the step holds
+       over temperature.
+     - Project rows ``trim_step`` (24 to 40 uV), ``trim_dnl`` (above -0.5 steps),
+       ``trim_reach_up`` and ``trim_reach_down`` (at least 1.5 mV), ``trim_step_cold`` and
+       ``trim_step_hot`` (within 20 %) at every corner, the offset at code 0 printed by the
+       trimstep bench, and ``trimmed_offset``, ``trimmed_offset_cold`` and
+       ``trimmed_offset_hot`` over 30 samples at tt. The planted fault
+       ``trim_weights_swapped`` is caught by ``trim_dnl``.
    * - M4
      - Wiring in series with R1B (18 Ohm of 100 um of Metal2 and one cut) lowers the range 1
        gain by 1.8 %, and the capacitance-only extraction does not see it.
@@ -254,3 +264,48 @@ M8. The table keeps each fault with its fix and the test or run that covers it n
      - A fifth corner, sf_cold (sf, 3.6 V, -40 C, VDDL 1.08 V).
      - Every row of the channel's configuration is judged at sf_cold, the ``lshift`` bench
        among them.
+   * - R20
+     - Closing section B of Cc, whose free plate is held at VRAIL in range 1, kicks VOUT up by
+       up to 214 mV on a change to range 0, and 0.2 mV takes 19.1 to 23.4 us to settle.
+     - serious
+     - Hold the plate at a voltage that tracks X's operating point, and bring range 0's light-load
+       time constant down.
+     - Not built yet. ``range_settle`` is missed and pending, and the row ``range_kick`` is on
+       the pending list.
+   * - R21
+     - AMP starts from the rail after RUN rises, so light loads wake up slowly (40.5 to 52.1 us
+       at 0.2 mV in range 1).
+     - serious
+     - Release AMP near MP_L's VSG at the lightest load.
+     - Not built yet. The row ``wakeup_light`` is on the pending list.
+   * - R22
+     - The startup and railstart benches reach their operating point through ngspice's
+       transient fallback.
+     - moderate
+     - Explicit start states.
+     - Not built yet (pending).
+   * - R23
+     - CI is near its budget before the trim and the logic.
+     - moderate
+     - Split the long decks, take final values from operating points.
+     - Not built yet (pending). The trim rows run on the schematic core to keep CI in bounds.
+   * - N1
+     - The hold removes the kick but not the slow settling from range 1 to range 0.
+     - serious
+     - Range 0's light-load time constant down by a quarter or more.
+     - Not built yet. ``range_settle`` at every corner, pending.
+   * - N2
+     - A release voltage from a bias copy misses 10 us at 0.2 mV in range 1.
+     - serious
+     - A smaller range 1 section and a release clamp that sinks and sources.
+     - Not built yet. ``wakeup_light`` is on the pending list.
+   * - N3
+     - ks_ctrl could not wake the macro through a shifter that ks_vgood holds in reset.
+     - serious
+     - EN_L on VDDL logic through a shifter that holds no state.
+     - Not built yet. It comes with ks_ctrl (pending).
+   * - N4
+     - The top-level RSP wire would break the 1 Ohm R1B row.
+     - serious
+     - RSP to ks_core's shunt-side edge on the bus's own metal.
+     - Not built yet. The top cell is on the pending list.

@@ -17,17 +17,25 @@ GAIN_W, GAIN_NG, GAIN_COUNT = 400, 40, 4        # XM6A..D, at the mirror's lengt
 TAIL_W, TAIL_L, TAIL_COUNT = 2, 4, 4            # XM3_*, and XM3C_* above them
 SINK_COUNT = 8                                  # XM7_*, XM7C_*, tail units
 LOOP_W, LOOP_L = 3, 1                           # XMPL
-PULLUP_W, PULLUP_L = 1, 0.5                     # XMPU
+PULLUP_W, PULLUP_L = 1, 0.5                     # XMPU, and the trim's XMPU
 HOLD_W, HOLD_L = 2, 0.5                         # XMXE
 SECTION_W, SECTION_L = 2, 0.5                   # XMCS
 CLAMP_W, CLAMP_L = 1, 0.5                       # XMCH
-SWITCH_W, SWITCH_L = 1, 0.5                     # XMPD_N, XMPD_C
+SWITCH_W, SWITCH_L = 1, 0.5                     # XMPD_N, XMPD_C, and the trim's XMPD
 SELECT_W, SELECT_L = 4, 0.5                     # XMFA, XMFB, XMSA, XMSB
 NOR_PW, NOR_NW, NOR_L = 1, 0.5, 0.45            # XMGA1..2 and XMGB1..2, XMGA3..4 and XMGB3..4
 RNET_W, RNET_L = 2.4, 46                        # rppd unit of R1A, R1B, R2 and the dummies
 R1B_UNITS, R2_UNITS = 5, 20
 RZ_W, RZ_L = 1, 96                              # XRZ, straight
 CC_W, CC_L = 40, 20                             # XCCA and XCCB, each
+UNIT_W, UNIT_L = 1, 4                           # a finger of XU0..XU6, XUZ and XMD
+DIODE_NG, TRIM_BITS = 128, 7                    # fingers of XMD, bits of XU0..XU6
+STEER_W, STEER_L = 1, 0.5                       # XSE*, XSX*, XSZ
+INVERTER_W, INVERTER_L = 0.5, 0.45              # XIP*, XIN*
+STACK_W, STACK_L = 10, 2                        # XMA, XMB
+FOLLOWER_W, FOLLOWER_L = 1, 4                   # XMF
+SOURCE_W, SOURCE_L = 0.5, 4                     # XMS
+RHIGH_W, RHIGH_L, RHIGH_COUNT = 0.5, 25, 24     # XR01..XR24
 
 # ARRANGEMENT
 # Resistor row from position -15 to +15: A is R1A, B a unit of R1B, 2 a unit of R2, D a dummy.
@@ -35,6 +43,11 @@ RES_ROW = "D" + "2" * 10 + "BDBBADDBB" + "2" * 10 + "D"
 PAIR_ROWS = ("ABBA", "BAAB")                    # A is M1 (INN), B is M2 (INP)
 MIRROR_ROWS = ("CACCBC", "CBCCAC", "CBCCAC", "CACCBC")  # A is M4, B is M5, C a quarter of an M6
 STACK_PAIRS = "STSSTS"                          # two sink (S) or two tail (T) cascode stacks each
+# Trim array, top row first. Each letter is two fingers around one drain: D of XMD, 1 to 6 of that
+# bit's units, Z the units of bit 0 and XUZ. A row and the row that mirrors it about the centre
+# are reversed, so every bit from 2 up shares the array's centroid.
+TRIM_ROWS = ("D6D5D6D4DD6D5D6D", "6D5D6D3DD4D6D5D6", "D6D56D4D3D65D6DD", "D6D56D412D65D6DD",
+             "DD6D56D2Z4D65D6D", "DD6D56D3D4D65D6D", "6D5D6D4DD3D6D5D6", "D6D5D6DD4D6D5D6D")
 
 # DRAWING CHOICES (um)
 SD = 0.38               # gate to gate over a contact column, the PCell's own
@@ -48,6 +61,8 @@ BUS_W = 2.4             # RSP and SB buses, Metal1 and Metal2
 BUS_GAP = 0.25          # bus to a unit contact of another net, above the wide-line space of 0.22
 FORCE_W = 0.6           # SA and SB force wires
 BAND_PITCH = 0.6        # Metal2 tracks of the range-select band
+TIE_GAP = 0.9           # trim row to its tie strip, room for a dummy's gate contact
+RHIGH_PITCH = 1.35      # rhigh segments side by side, SalBlock 0.45 apart
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -215,6 +230,14 @@ class Row:
                 centres.append(xc)
         return centres
 
+    def gate_strap(self, gate, side):
+        """A poly bar along one edge joining the gate's fingers, contacted on every column of the same net."""
+        edge = self.top if side > 0 else self.y
+        xs = [x for x1, x2, net in self.fingers if net == gate for x in (x1, x2)]
+        box("GatPoly", min(xs), edge + side * 0.10, max(xs), edge + side * 0.45)
+        for x in self.xs(gate):
+            box("Cont", x - 0.08, edge + side * 0.20, x + 0.08, edge + side * 0.36)
+
     def gate_taps(self, gates, side, y_via):
         """Contacts with a Metal1 pad each, carried to a Via1 at y_via."""
         edge = self.top if side > 0 else self.y
@@ -273,6 +296,10 @@ def build():
     centre = res_count // 2
     assert RES_ROW[centre] == "A" and RES_ROW.count("A") == 1
     assert RES_ROW.count("B") == R1B_UNITS and RES_ROW.count("2") == R2_UNITS
+    trim_letters = "".join(TRIM_ROWS)
+    assert 2 * trim_letters.count("D") == DIODE_NG and trim_letters.count("Z") == 1
+    assert all(2 * trim_letters.count(str(bit)) == 2 ** bit for bit in range(1, TRIM_BITS))
+    assert len(TRIM_ROWS) % 2 == 0 and RHIGH_COUNT % 2 == 0
 
     # WIDTHS
     mirror_width = len(MIRROR_ROWS[0]) * mirror_ng * (MIRROR_L + SD) + 0.3
@@ -288,7 +315,9 @@ def build():
     plate = cap.dbbox_per_layer(layer["TopMetal1"])
     cap_gap = max(0.65, 0.65 - plate.bottom, 0.65 - (CC_L - plate.top), 1.7 - CC_L + plate.height())
     cap_gap = math.ceil(cap_gap / 0.05 - 1e-6) * 0.05
-    width = max(mirror_width, pair_width, tail_width + 8.0, x_cc + 2 * CC_L + cap_gap + 0.6)
+    # A break in the diffusion after bit 0 adds 0.9 to its row
+    trim_width = max((2 + 2 * len(row)) * (UNIT_L + SD) + 0.3 + 0.9 * row.count("Z") for row in TRIM_ROWS)
+    width = max(mirror_width, pair_width, tail_width + 8.0, x_cc + 2 * CC_L + cap_gap + 0.6, trim_width + 1.0)
     # Metal3 trunks either side, each landed from Metal1, Metal2 or Metal4 where a net joins it
     trunk = {net: -2.0 - PITCH * k for k, net in enumerate(("VSS", "TAIL", "E", "X", "RSN"))}
     trunk.update({net: width + 1.5 + PITCH * k for k, net in enumerate(
@@ -658,6 +687,234 @@ def build():
     y_top = y_ntap_high + 2.0
     box("NWell", x_mirror - 1.0, y_well, x_mirror + mirror_width + 1.0, y_top)
     box("ThickGateOx", -1.0, y_tap - 0.5, width + 1.0, y_top)
+
+    # OFFSET TRIM ARRAY
+    # Two rows face each other across a channel of Metal2 tracks and turn their sources to the tie
+    # strips outside. A poly bar on the channel side joins the gates of a row and is contacted on
+    # the diode's drains. The drain columns of two facing rows lie at the same x, so each row has
+    # tracks of its own and only ref, in the middle, is shared.
+    slots = {"D": [(2, "ref", "VSS", "ref")], "Z": [(1, "n0", "VSS", "ref"), (1, "nz", "VSS", "ref")]}
+    slots.update({str(bit): [(2, f"n{bit}", "VSS", "ref")] for bit in range(1, TRIM_BITS)})
+    dummy = (1, "VSS", "VSS", "VSS")
+
+    def trim_row(pattern, y):
+        return Row("nmosHV", x_trim, y, UNIT_L, UNIT_W, [dummy] + [unit for letter in pattern for unit in slots[letter]] + [dummy])
+
+    def bit_nets(pattern):
+        """The row's drain nets other than ref, the most frequent first."""
+        nets = [net for letter in pattern for _, net, _, _ in slots[letter] if net != "ref"]
+        return sorted(dict.fromkeys(nets), key=nets.count, reverse=True)
+
+    x_trim = (width - trim_width) / 2
+    trim_ties = []      # Metal1 centres of the tie strips
+    trim_tracks = []    # (net, y, x of its columns)
+    y = y_top + 1.0
+    patterns = list(reversed(TRIM_ROWS))
+    for lower, upper in zip(patterns[0::2], patterns[1::2]):
+        trim_ties.append(tie("ptap1", x_trim, x_trim + trim_width, y, 0.78))
+        below = trim_row(lower, y + 0.78 + TIE_GAP)
+        split = len(bit_nets(lower))
+        nets = bit_nets(lower) + ["ref"] + bit_nets(upper)[::-1]
+        levels = [below.top + 0.5 + BAND_PITCH * k for k in range(len(nets))]
+        above = trim_row(upper, levels[-1] + 0.5)
+        for k, (net, y) in enumerate(zip(nets, levels)):
+            xs = []
+            if k <= split:
+                below.column_to(net, y + 0.145)
+                xs += below.column_vias(net, y)
+            if k >= split:
+                above.column_to(net, y - 0.145)
+                xs += above.column_vias(net, y)
+            trim_tracks.append((net, y, xs))
+        y = above.top + TIE_GAP
+        for row, side, y_tie in ((below, -1, trim_ties[-1]), (above, 1, y + 0.39)):
+            row.gate_strap("ref", -side)
+            row.column_to("VSS", y_tie)
+            edge = row.top if side > 0 else row.y
+            for xc in row.gate_contacts(["VSS"], side):
+                box("Metal1", xc - 0.3, edge + side * 0.35, xc + 0.3, y_tie)
+    trim_ties.append(tie("ptap1", x_trim, x_trim + trim_width, y, 0.78))
+    for y_tie in trim_ties:
+        via(1, x_trim + 0.5, y_tie)
+        hwire(2, trunk["VSS"], x_trim + 0.5, y_tie)
+        land("VSS", y_tie)
+    box("ThickGateOx", x_trim - 1.0, y_top, x_trim + trim_width + 1.0, y + 0.78 + 0.5)
+
+    # OFFSET TRIM, LOGIC AND REFERENCE
+    # A band as under the resistor row: inverters and steering switches, then the segments of R,
+    # then the reference devices. The segments' top contacts are level with the band's links.
+    y_res = y + 0.78 + 1.6
+    head = y_res + RHIGH_L + 0.27
+    y_band = head - 1.55
+    low, high, link = y_band + 0.35, y_band + 0.95, head
+    y_tie = y_band + 2.0
+    well_top = y_tie + 1.0 + 0.62
+    x_left = min(trunk.values()) - 0.15
+    x_right = max(trunk.values()) + 0.15
+    verticals = {}      # net: (x, y) where its Metal3 leaves the band for the array
+
+    steer_units = []
+    for bit in range(TRIM_BITS):
+        to_e, to_x = (f"T{bit}", f"t{bit}b") if bit < TRIM_BITS - 1 else (f"t{bit}b", f"T{bit}")
+        units = [(1, "E", f"n{bit}", to_e), (1, "X", f"n{bit}", to_x)]
+        steer_units += units if bit % 2 == 0 else units[::-1]
+    steer_units.append((1, "X", "nz", "VRAIL"))
+    inverters_n = Row("nmosHV", x_trim + 0.5, y_band - INVERTER_W, INVERTER_L, INVERTER_W,
+                      [(1, f"t{bit}b", "VSS", f"T{bit}") for bit in range(TRIM_BITS)])
+    steering = Row("nmosHV", inverters_n.x2 + 1.0, y_band - STEER_W, STEER_L, STEER_W, steer_units)
+    inverters_p = Row("pmosHV", steering.x2 + 0.7 + 0.62, y_band - INVERTER_W, INVERTER_L, INVERTER_W,
+                      [(1, f"t{bit}b", "VRAIL", f"T{bit}") for bit in range(TRIM_BITS)])
+
+    # E and X to their trunks, n0 to n6 and nz down to the array on Metal3
+    for net, y in (("E", low), ("X", high)):
+        xs = steering.column_tap(net, y)
+        hwire(2, trunk[net], max(xs), y)
+        land(net, y)
+    for net in [f"n{bit}" for bit in range(TRIM_BITS)] + ["nz"]:
+        (x,) = steering.column_to(net, link + 0.145)
+        stack(x, link, 1, 3)
+        verticals[net] = (x, link)
+
+    # Logic gates, each net on its own track under the band. The TRIM tracks run to pins at the
+    # left edge, 2.4 apart as the trunks' pins, with each bit's inverted track under its own.
+    lowest = y_band - max(STEER_W, INVERTER_W)
+    tracks = {}
+    for bit in range(TRIM_BITS):
+        tracks[f"T{bit}"] = lowest - 0.9 - 2.4 * bit
+        tracks[f"t{bit}b"] = tracks[f"T{bit}"] - BAND_PITCH
+    tracks["VRAIL"] = tracks["T0"] - 2 * BAND_PITCH
+    gate_nets = list(tracks)
+    taps = {net: [] for net in gate_nets}
+    for row in (inverters_n, steering, inverters_p):
+        for net in {gate for _, _, gate in row.fingers}:
+            taps[net] += row.gate_taps([net], -1, tracks[net])
+    for row in (inverters_n, inverters_p):
+        for bit in range(TRIM_BITS):
+            net = f"t{bit}b"
+            (x,) = row.column_to(net, link + 0.145)
+            stack(x, link, 1, 3)
+            vwire(3, x, tracks[net], link)
+            via(2, x, tracks[net])
+            taps[net].append(x)
+
+    # Logic ties, and XSZ's gate from the n-tap on Metal3
+    ptap_y = tie("ptap1", inverters_n.x1, steering.x2, y_tie, 0.78)
+    inverters_n.column_to("VSS", ptap_y)
+    via(1, inverters_n.x1 + 0.4, ptap_y)
+    hwire(2, trunk["VSS"], inverters_n.x1 + 0.4, ptap_y)
+    land("VSS", ptap_y)
+    ntap_y = tie("ntap1", inverters_p.x1, inverters_p.x2, y_tie, 1.0)
+    x = inverters_p.column_to("VRAIL", ntap_y)[0]
+    stack(x, ntap_y, 1, 4)
+    vwire(3, x, tracks["VRAIL"], ntap_y)
+    via(2, x, tracks["VRAIL"])
+    taps["VRAIL"].append(x)
+    rail = [x]
+    for bit in range(TRIM_BITS):
+        y = tracks[f"T{bit}"]
+        hwire(2, x_left, max(taps[f"T{bit}"]), y)
+        pin_box(f"TRIM{bit}", 2, x_left, y - 0.15, x_left + 0.6, y + 0.15)
+    for net in gate_nets:
+        if not net.startswith("T"):
+            hwire(2, min(taps[net]), max(taps[net]), tracks[net])
+    logic_bottom = min(tracks.values()) - 0.6
+    box("pSD", inverters_p.x1 - 0.18, inverters_p.y - 0.4, inverters_p.x2 + 0.18, inverters_p.top + 0.4)  # pSD.b
+    box("NWell", inverters_p.x1 - 0.62, y_band - INVERTER_W - 0.62, inverters_p.x2 + 0.62, well_top)
+    box("ThickGateOx", inverters_n.x1 - 1.0, logic_bottom - 0.3, inverters_p.x2 + 0.62 + 0.3, well_top + 0.3)
+
+    # REFERENCE RESISTOR
+    # XR01 is next to the logic's well and XR24 next to the follower. The segments join alternately
+    # at the foot and the head, which leaves both ends of the chain at the head.
+    segment = layout.create_cell("rhigh", "SG13_dev", {"w": um(RHIGH_W), "l": um(RHIGH_L), "b": 0})
+    outline = segment.dbbox()         # implants and EXTBlock
+    seg_x = [inverters_p.x2 + 0.62 + 2.0 + k * RHIGH_PITCH for k in range(RHIGH_COUNT)]
+    for x in seg_x:
+        place(segment, None, x, y_res)
+    for k in range(RHIGH_COUNT - 1):
+        y = y_res - 0.27 if k % 2 == 0 else head
+        box("Metal1", seg_x[k] + 0.02, y - 0.14, seg_x[k + 1] + RHIGH_W - 0.02, y + 0.14)
+    x = seg_x[0] + RHIGH_W / 2
+    stack(x, head, 1, 4)
+    vwire(4, x, head, ntap_y)
+    rail.append(x)
+
+    # Resistor well at VRAIL, tied along the heads
+    # The kit sets no NWell enclosure for a poly resistor, so the well is drawn 0.31 (NW.c) beyond
+    # the segments' implants. The array's top tie then stays more than 0.62 below it (NW.f1).
+    tap_y = tie("ntap1", seg_x[0], seg_x[-1] + RHIGH_W, y_tie, 1.0)
+    stack(x, tap_y, 1, 4)
+    box("NWell", seg_x[0] + outline.left - 0.31, y_res + outline.bottom - 0.31,
+        seg_x[-1] + outline.right + 0.31, well_top)
+
+    # REFERENCE DEVICES
+    x = seg_x[-1] + RHIGH_W + 2.0 + 0.62
+    follower = Row("pmosHV", x, y_band - FOLLOWER_W, FOLLOWER_L, FOLLOWER_W, [(1, "ref", "r", "b")])
+    diodes = Row("pmosHV", follower.x2 + 1.0, y_band - STACK_W, STACK_L, STACK_W,
+                 [(1, "b", "a", "b"), (1, "a", "VRAIL", "a")])
+    release = Row("pmosHV", diodes.x2 + 1.0, y_band - PULLUP_W, PULLUP_L, PULLUP_W, [(1, "b", "VRAIL", "PDB")])
+    source = Row("nmosHV", release.x2 + 0.62 + 1.3, y_band - SOURCE_W, SOURCE_L, SOURCE_W, [(1, "b", "VSS", "VBN")])
+    discharge = Row("nmosHV", source.x2 + 1.0, y_band - SWITCH_W, SWITCH_L, SWITCH_W, [(1, "ref", "VSS", "PD")])
+
+    # b and ref on tracks over the band, r from the follower to XR24, a down to its gate track
+    xs = diodes.column_tap("b", low) + release.column_tap("b", low) + source.column_tap("b", low)
+    hwire(2, min(xs), max(xs), low)
+    (x_ref,) = follower.column_to("ref", high + 0.145)
+    stack(x_ref, high, 1, 3)
+    hwire(2, x_ref, max(discharge.column_tap("ref", high)), high)
+    verticals["ref"] = (x_ref, high)
+    (x_r,) = follower.column_to("r", link + 0.145)
+    via(1, x_r, link)
+    via(1, seg_x[-1] + RHIGH_W / 2, head)
+    hwire(2, seg_x[-1] + RHIGH_W / 2, x_r, link)
+    (x_a,) = diodes.column_to("a", link + 0.145)
+    stack(x_a, link, 1, 3)
+
+    # Reference gates, with the PDB pin at the right edge
+    gate_nets = ["a", "b", "PDB", "VBN", "PD"]
+    tracks = {net: y_band - STACK_W - 0.9 - BAND_PITCH * k for k, net in enumerate(gate_nets)}
+    taps = {net: [] for net in gate_nets}
+    for row in (follower, diodes, release, source, discharge):
+        for net in {gate for _, _, gate in row.fingers}:
+            taps[net] += row.gate_taps([net], -1, tracks[net])
+    b_link = (release.x2 + source.x1) / 2
+    via(2, b_link, low)
+    for net, x, y in (("a", x_a, link), ("b", b_link, low)):
+        vwire(3, x, tracks[net], y)
+        via(2, x, tracks[net])
+        hwire(2, min(taps[net] + [x]), max(taps[net] + [x]), tracks[net])
+    for net in ("VBN", "PD"):
+        hwire(2, min(taps[net]), trunk[net], tracks[net])
+        land(net, tracks[net])
+    y = tracks["PDB"]
+    hwire(2, min(taps["PDB"]), x_right, y)
+    pin_box("PDB", 2, x_right - 0.6, y - 0.15, x_right, y + 0.15)
+
+    # Reference ties. VRAIL joins the logic's on Metal4 and VSS drops to the array's top tie on Metal3.
+    ntap_y = tie("ntap1", follower.x1, release.x2, y_tie, 1.0)
+    for row in (diodes, release):
+        row.column_to("VRAIL", ntap_y)
+    rail.append(diodes.xs("VRAIL")[0])
+    stack(rail[-1], ntap_y, 1, 4)
+    hwire(4, min(rail), trunk["VRAIL"], ntap_y)
+    land_above("VRAIL", ntap_y)
+    ptap_y = tie("ptap1", source.x1, discharge.x2, y_tie, 0.78)
+    for row in (source, discharge):
+        row.column_to("VSS", ptap_y)
+    x = discharge.xs("VSS")[0]
+    stack(x, ptap_y, 1, 3)
+    vwire(3, x, trim_ties[-1], ptap_y)
+    stack(x, trim_ties[-1], 1, 3)
+    reference_bottom = min(tracks.values()) - 0.6
+    box("NWell", follower.x1 - 0.62, y_band - STACK_W - 0.62, release.x2 + 0.62, well_top)
+    box("ThickGateOx", follower.x1 - 1.0, reference_bottom - 0.3, discharge.x2 + 1.0, well_top + 0.3)
+
+    # Array tracks to the verticals
+    for net, y, xs in trim_tracks:
+        x, _ = verticals[net]
+        hwire(2, min(xs + [x]), max(xs + [x]), y)
+        via(2, x, y)
+    for net, (x, y) in verticals.items():
+        vwire(3, x, min(y_track for name, y_track, _ in trim_tracks if name == net), y)
 
     # TRUNKS AND PINS
     # Each pin at its own height so the labels stay apart; AMP and GATE side by side at the

@@ -10,7 +10,7 @@ VEN en 0 {ven}
 
 XBIAS vrail en vbn vbc pd pdb run 0 ks_bias
 * Range 0: RNG low, RNGB at the rail
-XCORE vrail rsp rsn vout amp gate vbn vbc pd run 0 vrail 0 ks_core
+XCORE vrail rsp rsn vout amp gate vbn vbc pd pdb run 0 vrail 0 0 0 0 0 0 0 0 ks_core
 VLOOP amp gate 0
 CADC vout 0 2p
 

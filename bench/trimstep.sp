@@ -1,0 +1,136 @@
+* Kokum-Shunt offset trim: every TRIM code in range 1 at 27 C, the end codes at -40 and 125 C
+.include ../circuit/ks_channel.spice
+.include fixture.spice
+.include start.spice
+
+.param vs=10m rng=1
+
+* SOURCES
+VRAILSET railset 0 {vdd}
+VLOADSET loadset 0 {vs}
+VENSET enset 0 {ven}
+VVDDLSET vddlset 0 {vdl}
+VRANGESET rangeset 0 {rng*vdl}
+VCODE code 0 0
+
+XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
+XLOGIC vddlset rangeset vddl range 0 ks_logic
+XCODE code s0 s1 s2 s3 s4 s5 s6 0 ks_trimcode
+XTRIM s0 s1 s2 s3 s4 s5 s6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 ks_trimlogic
+XDUT vrail rsp rsn vout en vddl range trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 ks_channel
+
+* A 1 pS shunt from every node to ground keeps the trim reference's rhigh chain out of a singular
+* matrix. Without it the DC solve at -40 or 125 C failed in some mismatch samples, and at times
+* stalled in ngspice's transient fallback. It adds at most 3.6 pA at any node.
+.options reltol=1e-6 gshunt=1e-12
+
+.control
+* The offset is referred to the input at 10 mV, positive where the output reads high. Each code
+* is its own operating point, because a DC sweep across the shifters' flips lost the loop at
+* some codes. A failed solve is tried up to three times, and the temperature moves in steps of
+* about 20 to 35 K, each solved on its own, because a large step sometimes failed or stalled in
+* ngspice's transient fallback. Every try starts with the old plots destroyed, so one that fails leaves no vector
+* behind, and after a solve that failed three times no figure is printed.
+setplot const
+let offsets = vector(128)
+let ends = vector(2)
+let trial = 0
+let index = 0
+let failed = 0
+let points = 0
+let attempt = 0
+let gain = 0
+
+* GAIN AT CODE 0, 27 C
+option temp=27
+alter vcode dc = 0
+let const.attempt = 0
+let const.points = 0
+while (points ne 2)*(attempt lt 3) gt 0
+  destroy all
+  dc vloadset 2m 18m 16m
+  let const.points = length(v(vout))
+  let const.attempt = attempt + 1
+end
+if points ne 2
+  let const.failed = 1
+end
+let vin = v(rsp) - v(rsn)
+let const.gain = (v(vout)[1] - v(vout)[0])/(vin[1] - vin[0])
+
+* EVERY CODE AT 27 C
+while index lt 128
+  let const.trial = index - 64
+  alter vcode dc = $&trial
+  let const.attempt = 0
+  let const.points = 0
+  while (points ne 1)*(attempt lt 3) gt 0
+    destroy all
+    op
+    let const.points = length(v(vout))
+    let const.attempt = attempt + 1
+  end
+  if points ne 1
+    let const.failed = 1
+  end
+  let const.offsets[index] = v(vout)/gain - (v(rsp) - v(rsn))
+  let const.index = index + 1
+end
+let step = (offsets[127] - offsets[0])/127
+let steps = offsets[1,127] - offsets[0,126]
+let step_uv = 1e6*step
+let dnl_min_lsb = vecmin(steps)/step - 1
+let dnl_max_lsb = vecmax(steps)/step - 1
+let reach_up_mv = 1e3*(offsets[127] - offsets[64])
+let reach_down_mv = 1e3*(offsets[64] - offsets[0])
+let vos_code0_uv = 1e6*offsets[64]
+if failed eq 0
+  print step_uv dnl_min_lsb dnl_max_lsb reach_up_mv reach_down_mv vos_code0_uv
+end
+
+* END CODES COLD AND HOT
+foreach celsius -40 125
+  set name = cold
+  if $celsius gt 27
+    set name = hot
+  end
+  if $celsius lt 0
+    foreach ramp 5 -18 -40
+      option temp=$ramp
+      destroy all
+      op
+    end
+  end
+  if $celsius gt 27
+    foreach ramp -18 5 27 60 93 125
+      option temp=$ramp
+      destroy all
+      op
+    end
+  end
+  let const.index = 0
+  foreach code -64 63
+    alter vcode dc = $code
+    let const.attempt = 0
+    let const.points = 0
+    while (points ne 1)*(attempt lt 3) gt 0
+      destroy all
+      op
+      let const.points = length(v(vout))
+      let const.attempt = attempt + 1
+    end
+    if points ne 1
+      let const.failed = 1
+    end
+    let const.ends[index] = v(vout)/gain - (v(rsp) - v(rsn))
+    let const.index = index + 1
+  end
+  set figure = step_{$name}_uv
+  let $figure = 1e6*(ends[1] - ends[0])/127
+  set ratio = step_{$name}_pct
+  let $ratio = 100*((ends[1] - ends[0])/(offsets[127] - offsets[0]) - 1)
+  if failed eq 0
+    print $figure $ratio
+  end
+end
+.endc
