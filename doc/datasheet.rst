@@ -599,6 +599,112 @@ where its feedback factor is smallest, and range 0 keeps its 2.4 pF. The ADC sho
 least 25 us after a range change, and after a wake-up the time that the lowest expected shunt
 voltage needs (53 us at 0.2 mV in range 1).
 
+Offset trim
+-----------
+
+TRIM0 to TRIM6 set a two's complement code from -64 to 63, read from VDDL logic through level
+shifters that reset to code 0 with RANGE. Each code moves the input offset by one step, in
+both ranges, and a positive code raises the output. The code is meant to be set once at
+production test at 27 C: the offset is measured in range 1, where the gain is 100, and the code
+nearest zero is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Step, referred to the input
+     - 27 C, over the five corners
+     - 27.9
+     - 31.5
+     - 36.9
+     - uV
+     - 24 to 40
+     - ``signoff sim``, schematic
+   * - Worst DNL
+     - 27 C, over the five corners
+     - -0.093
+     - -0.076
+     -
+     - steps
+     - -0.5 min
+     - ``signoff sim``, schematic
+   * - Reach from code 0
+     - up and down, 27 C, over the five corners
+     - 1.76
+     - 1.99
+     -
+     - mV
+     - 1.5 min
+     - ``signoff sim``, schematic
+   * - Step at -40 C against 27 C
+     - over the five corners
+     - -9.4
+     - -8.3
+     - -6.8
+     - %
+     - +-20
+     - ``signoff sim``, schematic
+   * - Step at 125 C against 27 C
+     - over the five corners
+     - -1.6
+     - +0.5
+     - +2.2
+     - %
+     - +-20
+     - ``signoff sim``, schematic
+   * - Offset shift at code 0
+     - tt, 27 C
+     -
+     - -7.4
+     -
+     - uV
+     -
+     - ``signoff sim``, schematic
+   * - Untrimmed offset, 3 sigma
+     - tt, 30 samples, range 1, 27 C
+     -
+     - 1.05
+     -
+     - mV
+     - 2 max
+     - ``signoff sim``, schematic
+   * - Trimmed offset, mean +- 3 sigma
+     - tt, 30 samples, worse range, 27 C
+     - -36.4
+     -
+     - 37.2
+     - uV
+     - +-100
+     - ``signoff sim``, schematic
+   * - Trimmed offset, mean +- 3 sigma
+     - tt, 30 samples, worse range, -40 C
+     - -114.4
+     -
+     - 119.8
+     - uV
+     - +-250
+     - ``signoff sim``, schematic
+   * - Trimmed offset, mean +- 3 sigma
+     - tt, 30 samples, worse range, 125 C
+     - -82.5
+     -
+     - 75.1
+     - uV
+     - +-250
+     - ``signoff sim``, schematic
+
+The trim adds 1.3 uA to the rail current while the channel is on and nothing in power-down. Its
+unit current settles about 3 us after EN, after the loop has been released, so with a large
+code the first reading after a wake-up carries part of the trim's correction as a transient
+(see Power-down and wake-up).
+
 Power-down and wake-up
 ----------------------
 
@@ -677,10 +783,11 @@ Layout
 .. image:: ks_core_layout.png
    :alt: ks_core layout
 
-ks_core is 160.20 um by 155.00 um (24,831 um^2). It is drawn by layout/ks_core.py from the
+ks_core is 166.97 um by 228.14 um (38,093 um^2). It is drawn by layout/ks_core.py from the
 kit's PCells, with the input pair ABBA over BAAB with dummies, the mirror and gain stage
 interleaved unit by unit, and the resistor row D R2x10 B D B B A D D B B R2x10 D, where A is
 R1A and B the five units of R1B. The range switches, the loop device and the wake-up switches
-sit in a band under the row, and the two Miller sections beside it. The kit's KLayout DRC decks
+sit in a band under the row, and the two Miller sections beside it. The offset trim's unit
+array, its logic and its reference sit above the mirror. The kit's KLayout DRC decks
 report no violation, LVS matches, and the extraction gives 2,078 fF of wiring (drawn core).
 ks_bias, ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics.

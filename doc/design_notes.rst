@@ -778,9 +778,11 @@ The trim's rows run in the margin configuration, on the schematic core. Each cod
 operating point with gmin stepping, about 1.5 s on the schematic and 7 to 8 s on the extracted
 core, whose array is 274 separate fingers. 128 codes at five corners and some 25 solves for each
 of 30 samples would have added well over an hour to CI on the extracted core. Extraction here
-carries capacitance only, so the DC figures of the two netlists differ only by the mismatch
-draws of the split fingers. ``make trim-extracted`` runs the 128 codes on the extracted core at
-tt outside CI.
+carries capacitance only, so the DC figures of the two netlists should differ only by the
+mismatch draws of the split fingers. ``make trim-extracted`` runs the 128 codes on the extracted
+core at tt outside CI. It has not been run to the end yet: a first run at low priority beside
+CI had solved 13 codes in 25 minutes and was stopped. The model's 1 mV term below shows that the
+extracted core does differ from the schematic by a fraction of a microvolt at DC.
 
 The following figures are from the ``signoff sim`` runs of the trimstep bench at the five
 corners (schematic core):
@@ -874,6 +876,22 @@ At 27 C the residual is the quantisation of a 31 uV step, so its sigma (11.1 uV 
 range) is close to a uniform spread of one step. The cold residual is larger than the hot one
 because the step is 8 % smaller at -40 C, so the trim corrects about 8 % less of each sample's
 offset there.
+
+Wake-up with the trim
+~~~~~~~~~~~~~~~~~~~~~
+
+The trim's unit gate node charges from the reference's 0.3 uA alone, and on the drawn core it
+takes about 3 us after the bias starts to reach its final 0.47 V, so it is still rising when RUN
+releases the loop. Each bit's drain node then falls from the rail's side to its switch's
+threshold at a rate set by its own wiring, so the E and X sides start their share a few hundred
+nanoseconds apart. At 50 mV on the extracted core at tt VOUT had settled by 5 us after EN and
+then rose 8 mV above its final value at 6 us, back within 0.5 % by 7 us (``ngspice`` run of the
+wakeup bench's deck from the CI run of the main job, with the trim's nodes saved). The wakeup row
+at tt went from 2.35 to 4.67 us and wakeup_overshoot from 5e-7 to 0.42 %FS (``signoff sim`` of
+every row bench at tt, ks_core extracted). On the schematic core the same event falls inside the
+first settling and wakeup stays at 2.38 us. Both rows still hold. The fix, not built yet, is a
+start current into the gate node through two series PMOS gated by PD and RUN, so the trim
+settles while AMP and X are still held and draws nothing in power-down.
 
 Design failures
 ---------------
@@ -1286,6 +1304,28 @@ A substituted name in a condition
    The search's clamp step tested ``{$end}_known`` in an ``if``, which ngspice does not
    substitute there, so it printed a warning in every sample and signoff voided all 30 runs. The
    two clamp checks are now written out.
+
+Rail shift read from a transient fallback
+   With the trim in the core, the model bench's channel deck reached its operating point at the
+   low rail only through ngspice's transient fallback, after singular-matrix warnings on the
+   rhigh chain's extracted nets. The fallback's solution is microvolts off, so the transistors'
+   rail shift read +24.1 uV against the model's -9.3 uV and model_term_rail printed its 99 dB
+   sign mismatch (``signoff sim`` of the model bench at tt, ks_core extracted). A 1 pS
+   ``gshunt`` in the model's two DC decks removed the fallback, and the two then agree within
+   0.005 dB at tt and fs_hot.
+
+Model's 1 mV term on the extracted core (open)
+   With the trim drawn, model_term_1mv reads 0.029 % of reading at tt and 0.063 % at fs_hot
+   against 0.02 % on the extracted core, while the schematic core gives 0.008 % (``signoff sim``
+   of the model bench at tt and fs_hot, with and without ``--schematic``). The model takes the
+   offset at 100 mV and carries it down to 1 mV through the loop gain that core_loop measures,
+   and that gain is the same on both netlists (493 to 891 thousand from 1 to 100 mV). The input
+   error of the extracted core_dc sweep, however, falls by only 0.92 uV from 100 to 1 mV,
+   against 1.13 uV on the schematic, so the extracted core has a DC term of about 0.2 uV that
+   moves with the operating point and that the loop gain does not explain. The shunt is not
+   the cause, because the row read 0.026 % at tt before it was added, and a copy with 2 um
+   steering switches gave the same 0.008 % on the schematic. Before the trim was drawn the row
+   read at most 0.0055 %. The cause is not found yet, so the row fails.
 
 Continuous integration
 ----------------------

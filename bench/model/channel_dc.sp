@@ -16,7 +16,10 @@ XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
 XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
-.options reltol=1e-6 vntol=1e-10
+* A 1 pS shunt from every node to ground keeps the trim reference's rhigh chain out of a singular
+* matrix, which otherwise sent the channel's operating point at the low rail to ngspice's
+* transient fallback and left microvolts of error in the rail shift.
+.options reltol=1e-6 vntol=1e-10 gshunt=1e-12
 
 .control
 alterparam vs=1m

@@ -17,7 +17,10 @@ CADC vout 0 2p
 .nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(vs/0.1)}
 
 * The amplifier's input error is a few microvolts on a 3 V node.
-.options reltol=1e-6 vntol=1e-10
+* A 1 pS shunt from every node to ground keeps the trim reference's rhigh chain out of a singular
+* matrix, which otherwise sent the channel's operating point at the low rail to ngspice's
+* transient fallback and left microvolts of error in the rail shift.
+.options reltol=1e-6 vntol=1e-10 gshunt=1e-12
 
 .control
 set wr_singlescale

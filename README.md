@@ -163,6 +163,28 @@ the range switch fault by gain_range1).
 | 0 | model against transistors, input noise from 10 Hz to 100 kHz at 50 mV | at most 20 | 0.026298 | % | ss_cold | 0.010115 | 0.026298 | met on the schematic |
 | 0 | -3 dB bandwidth at 50 mV that the model predicts from the block decks | at least 300 | 585.48 | kHz | ss_cold | 585.48 | 682.93 | met on the schematic |
 
+The offset trim came after that run. Its rows run in the margin configuration on the schematic
+core, and these are their figures from ``signoff sim`` runs of the trimstep bench at the five
+corners and of the trim bench over 30 samples at tt, before any whole CI run of the trim:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| trim step referred to the input at 27 C | at least 24, at most 40 | 36.934 | uV | fs_hot | 27.915 | 36.934 | met on the schematic |
+| trim DNL at 27 C, worst code | at least -0.5 | -0.093311 | steps | ff_hot | -0.093311 | -0.068587 | met on the schematic |
+| trim reach from code 0 to code 63 at 27 C | at least 1.5 | 1.7599 | mV | sf_cold | 1.7599 | 2.3282 | met on the schematic |
+| trim reach from code 0 to code -64 at 27 C | at least 1.5 | 1.7853 | mV | sf_cold | 1.7853 | 2.3625 | met on the schematic |
+| trim step at -40 C against 27 C | at least -20, at most 20 | -9.4102 | % | ss_cold | -9.4102 | -6.8437 | met on the schematic |
+| trim step at 125 C against 27 C | at least -20, at most 20 | 2.194 | % | ss_cold | -1.5582 | 2.194 | met on the schematic |
+| trimmed input offset at 27 C, worse range, mean and 3 sigma | at least -100, at most 100 | 37.205 | uV | tt, 3sigma of 30 samples | -36.428 | 37.205 | met on the schematic |
+| trimmed input offset at -40 C, worse range, mean and 3 sigma | at least -250, at most 250 | 119.79 | uV | tt, 3sigma of 30 samples | -114.36 | 119.79 | met on the schematic |
+| trimmed input offset at 125 C, worse range, mean and 3 sigma | at least -250, at most 250 | -82.525 | uV | tt, 3sigma of 30 samples | -82.525 | 75.108 | met on the schematic |
+
+With the trim in the drawn core, every row bench at tt (``signoff sim``, ks_core extracted) met
+its row but range_settle (22.2 us, pending) and model_term_1mv, which reads 0.029 % of reading
+against 0.02 % at tt and 0.063 % at fs_hot. That row fails, and the design notes give what is
+known of it. The wake-up rows still hold with less margin (4.67 us at 50 mV at tt, 2.35 us
+before).
+
 The margin configuration (ks_core as a schematic) ended in SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -231,8 +253,10 @@ are in the design notes.
   matplotlib for the datasheet's curves and scipy for the wiring script's sparse solve).
 
 signoff/pending lists the rows and parts that are not met or not built: the range change at
-0.2 mV from range 1 to range 0, which misses its 20 us after three attempts, the offset trim,
-the register block ks_ctrl with its flow, and the layouts of ks_bias, ks_lshift and ks_vgood. The
+0.2 mV from range 1 to range 0, which misses its 20 us after three attempts, the trim's start
+current, the clean range change and light-load wake-up rows with their review cases, the
+register block ks_ctrl with its flow and EN_L, and the layouts of ks_bias, ks_lshift, ks_vgood
+and the top cell. The
 design notes (doc/design_notes.rst) and the design review (doc/design_review.rst) hold the
 operating point, the model, the failures met on the way, the records and the cases that each
 test covers.
