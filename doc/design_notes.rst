@@ -1330,6 +1330,18 @@ Model's 1 mV term on the extracted core (open)
 Continuous integration
 ----------------------
 
+With the trim in the drawn core the extracted channel runs slower: ks_core's extraction holds
+748 devices and 1,037 capacitors against 441 and 462 before, because every unit finger of the
+trim is its own device. Every row bench of both ranges at tt took 30 minutes of wall time in one
+``signoff sim`` call with four jobs (90 minutes of CPU), and the wake-up overshoot bench alone
+took about 19 minutes of CPU at tt. A whole ``.ci/run`` of commit 365e201 was started on a clean
+clone. After 37 minutes it was still in the channel's configuration, so the whole run will take
+well over the 30 minutes that CI aims at, and its model bench already showed model_term_1mv at
+0.018 to 0.050 % of reading over the five corners and model_term_rail's sign mismatch at tt (the
+latter is mended in the next commit). The CI time of the trim is therefore not known yet, and
+no whole run has passed.
+
+
 The CI time is measured on a clean clone by ``.ci/run``, which builds the gm/ID tables and the
 layout, runs the project's tests and the own rules check, and then ``signoff run`` on the
 channel's configuration (five corners, 30 mismatch samples for the offset and for the range 1
