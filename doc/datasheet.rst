@@ -737,10 +737,16 @@ EN at 50 % to the last sample outside 0.5 % of the final output, from 102 us rec
 
 Wake-up grows as Vsense falls. The gain stage is held at its operating point for about 1 us
 after the bias starts, and then AMP falls from the rail by about 0.65 V at 1 mV, through the
-compensation capacitor at the input pair's small-signal current. VOUT rises without overshoot
+compensation capacitor at the input pair's small-signal current. Before the trim VOUT rose without overshoot
 (at most 0.002 %FS beyond its final value at 1, 10 and 50 mV in range 0 and 0.2 and 2 mV in
-range 1, CI). The ADC must not sample before the wake-up time of the lowest expected Vsense has
+range 1, CI run of 9bb974d). The ADC must not sample before the wake-up time of the lowest expected Vsense has
 passed.
+
+The table and curves above date from the channel before the offset trim. With the trim in the
+drawn core, the trim's unit current settles about 3 us after EN, after the loop is released, and
+at 50 mV VOUT rises 8 mV above its final value at 6 us. Wake-up at 50 mV is then 4.67 us and in
+range 1 at 10 mV 5.35 us at tt, and the overshoot is 0.42 %FS (``signoff sim`` of the row benches
+at tt, ks_core extracted).
 
 .. image:: datasheet_wakeup.png
    :alt: VOUT after EN at 1, 10, 50 and 100 mV, and wake-up time against Vsense
