@@ -839,6 +839,11 @@ bench on commit 3a966a4, schematic) and -3.8 uV with the trim at code 0, and ran
 at 2 mV moves by -7.1 uV referred to the input (gain_range1 bench, same runs). The difference
 is the E and X nodes' small voltage difference acting on the units' drains.
 
+``signoff run`` of the margin configuration (commit 4e9e97f, in the project's tree, beside a CI
+run) ended in SIGNOFF PASS in 21 minutes: its eleven rows were met, the pair margins among them,
+and the planted fault trim_weights_swapped, bits 4 and 5 swapped in the schematic and the
+layout, was caught by trim_dnl at -32.0 steps at every corner.
+
 The trim bench searches the code at 27 C in range 1 for each of 30 mismatch samples at tt
 (bisection, then the nearer of the two codes that bracket zero) and reads the residual at 27,
 -40 and 125 C in both ranges, with the untrimmed offset beside it.

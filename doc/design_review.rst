@@ -228,7 +228,7 @@ now.
        ``trim_step_hot`` (within 20 %) at every corner, the offset at code 0 printed by the
        trimstep bench, and ``trimmed_offset``, ``trimmed_offset_cold`` and
        ``trimmed_offset_hot`` over 30 samples at tt. The planted fault
-       ``trim_weights_swapped`` is caught by ``trim_dnl``.
+       ``trim_weights_swapped`` is caught by ``trim_dnl`` (-32.0 steps at every corner).
    * - M4
      - Wiring in series with R1B (18 Ohm of 100 um of Metal2 and one cut) lowers the range 1
        gain by 1.8 %, and the capacitance-only extraction does not see it.

@@ -179,7 +179,9 @@ corners and of the trim bench over 30 samples at tt, before any whole CI run of 
 | trimmed input offset at -40 C, worse range, mean and 3 sigma | at least -250, at most 250 | 119.79 | uV | tt, 3sigma of 30 samples | -114.36 | 119.79 | met on the schematic |
 | trimmed input offset at 125 C, worse range, mean and 3 sigma | at least -250, at most 250 | -82.525 | uV | tt, 3sigma of 30 samples | -82.525 | 75.108 | met on the schematic |
 
-With the trim in the drawn core, every row bench at tt (``signoff sim``, ks_core extracted) met
+``signoff run`` of the margin configuration with these rows ended in SIGNOFF PASS, with the
+planted fault trim_weights_swapped caught by trim_dnl at -32.0 steps. With the trim in the drawn
+core, every row bench at tt (``signoff sim``, ks_core extracted) met
 its row but range_settle (22.2 us, pending) and model_term_1mv, which reads 0.029 % of reading
 against 0.02 % at tt and 0.063 % at fs_hot. That row fails, and the design notes give what is
 known of it. The wake-up rows still hold with less margin (4.67 us at 50 mV at tt, 2.35 us
