@@ -1330,7 +1330,15 @@ Model's 1 mV term on the extracted core (open)
    moves with the operating point and that the loop gain does not explain. The shunt is not
    the cause, because the row read 0.026 % at tt before it was added, and a copy with 2 um
    steering switches gave the same 0.008 % on the schematic. Before the trim was drawn the row
-   read at most 0.0055 %. The cause is not found yet, so the row fails.
+   read at most 0.0055 %. In a scratch copy of the extracted netlist with the trim's rhigh
+   segments made a thousand times longer, so the trim carries almost no current, the model
+   bench gave 0.006 % at tt and a 1 mV error of -0.163 % against -0.875 % (model_bench.py run
+   by hand on that netlist, tt). The term therefore comes from the trim's current at code 0,
+   whose imbalance between E and X moves with the operating point by a fraction of a microvolt
+   on the extracted core. The likely lever is the units' drain voltage, which differs by 0.11 V
+   between bit 6 (2.305 V) and bit 0 (2.419 V) because every steering switch has the same size.
+   Switches scaled with their bit's weight, or cascoded units, would hold every group at the same
+   drain voltage. This is not built yet, so the row fails.
 
 Continuous integration
 ----------------------
