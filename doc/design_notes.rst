@@ -1335,10 +1335,11 @@ Model's 1 mV term on the extracted core (open)
    bench gave 0.006 % at tt and a 1 mV error of -0.163 % against -0.875 % (model_bench.py run
    by hand on that netlist, tt). The term therefore comes from the trim's current at code 0,
    whose imbalance between E and X moves with the operating point by a fraction of a microvolt
-   on the extracted core. The likely lever is the units' drain voltage, which differs by 0.11 V
-   between bit 6 (2.305 V) and bit 0 (2.419 V) because every steering switch has the same size.
-   Switches scaled with their bit's weight, or cascoded units, would hold every group at the same
-   drain voltage. This is not built yet, so the row fails.
+   on the extracted core. The units' drain voltage is not the main lever. It differs by 0.11 V
+   between bit 6 (2.305 V) and bit 0 (2.419 V), because every steering switch has the same
+   size, but a scratch copy with switches scaled to their bit's weight moved the offset at code
+   0 only from -3.8 to -3.0 uV (offset bench at tt, schematic, against +3.5 uV without the
+   trim). The mechanism is not found yet, so the row fails.
 
 Continuous integration
 ----------------------
