@@ -1349,8 +1349,10 @@ With the trim in the drawn core the extracted channel runs slower: ks_core's ext
 trim is its own device. Every row bench of both ranges at tt took 30 minutes of wall time in one
 ``signoff sim`` call with four jobs (90 minutes of CPU), and the wake-up overshoot bench alone
 took about 19 minutes of CPU at tt. A whole ``.ci/run`` of commit 365e201 was started on a clean
-clone. After 37 minutes it was still in the channel's configuration, so the whole run will take
-well over the 30 minutes that CI aims at, and its model bench already showed model_term_1mv at
+clone. After 73 minutes it was still in the channel's range change bench, with the channel's
+faults, the margin configuration (21 minutes on its own) and the drawn core still to come, so
+the whole run will take well over the 30 minutes that CI aims at and may pass CI's 120 minute
+limit, and its model bench already showed model_term_1mv at
 0.018 to 0.050 % of reading over the five corners and model_term_rail's sign mismatch at tt (the
 latter is mended in the next commit). The CI time of the trim is therefore not known yet, and
 no whole run has passed.
