@@ -255,7 +255,8 @@ are in the design notes.
   matplotlib for the datasheet's curves and scipy for the wiring script's sparse solve).
 
 signoff/pending lists the rows and parts that are not met or not built: the range change at
-0.2 mV from range 1 to range 0, which misses its 20 us after three attempts, the trim's start
+0.2 mV from range 1 to range 0, which misses its 20 us after three attempts, the model's 1 mV
+term on the extracted core, missed since the trim was drawn, the CI time, the trim's start
 current, the clean range change and light-load wake-up rows with their review cases, the
 register block ks_ctrl with its flow and EN_L, and the layouts of ks_bias, ks_lshift, ks_vgood
 and the top cell. The
