@@ -17,6 +17,12 @@ XBOARD railset loadset railset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
 XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
+* A 1 pS shunt from every node to ground keeps the floating resistor bodies and the trim
+* reference's rhigh chain out of a singular matrix near 0 V, where no device conducts: without
+* it one point at sf_cold ran through every fallback of ngspice for over 30 minutes. The shunt
+* only pulls a node down, by 3 pA at 3 V, so it cannot start a dead bias.
+.options gshunt=1e-12
+
 .control
 save v(railset) v(vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
 dc vrailset 0 $&vdd 1m

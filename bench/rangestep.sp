@@ -21,6 +21,9 @@ XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 VEDGE edge 0 PWL(0 0 {ton} 0 {ton+10n} 1)
 .csparam tend={tend}
 
+* A 20 ns step ceiling: ngspice otherwise takes the print step of 5 ns as its largest step,
+* and with the extracted core 5 ns cost four times the run time for the same figures
+* (settling within 6 ns, peaks within 1 uV at tt).
 .control
 set wr_singlescale
 set wr_vecnames
@@ -28,7 +31,7 @@ save v(edge) v(vout) v(vrail)
 foreach from 0 1
   alterparam rng=$from
   reset
-  tran 5n $&tend
+  tran 20n $&tend
   wrdata rangestep_{$from}.txt v(edge) v(vout)
 end
 meas tran vrail_pin avg v(vrail) from=40u to=44u

@@ -17,7 +17,9 @@ XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
 XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
-.tran 5n {tend}
+* A 10 ns step ceiling, a tenth of the load edge; ngspice otherwise takes the print step as
+* its largest step.
+.tran 10n {tend}
 
 * MEASURE
 * Final values are the last microsecond of each dwell, overshoot is in percent of the step

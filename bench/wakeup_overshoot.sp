@@ -18,6 +18,9 @@ XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 .csparam tend={tend}
 
 * Each case is VOUT's peak after EN less the mean of its last microsecond, in % of the 2 V full scale.
+* A 20 ns step ceiling: ngspice otherwise takes the print step of 5 ns as its largest step,
+* and with the extracted core 5 ns cost four times the run time for the same figures
+* (settling within 6 ns, peaks within 1 uV at tt).
 .control
 save v(vout) v(vrail)
 let tlast = tend - 1u
@@ -26,7 +29,7 @@ let tlast = tend - 1u
 alterparam rng=0
 alterparam vs=1m
 reset
-tran 5n $&tend
+tran 20n $&tend
 meas tran peak max v(vout) from=$&ton to=$&tend
 meas tran final avg v(vout) from=$&tlast to=$&tend
 let range0_1mv_pct = (peak - final)/2*100
@@ -34,7 +37,7 @@ print range0_1mv_pct
 
 alterparam vs=10m
 reset
-tran 5n $&tend
+tran 20n $&tend
 meas tran peak max v(vout) from=$&ton to=$&tend
 meas tran final avg v(vout) from=$&tlast to=$&tend
 let range0_10mv_pct = (peak - final)/2*100
@@ -42,7 +45,7 @@ print range0_10mv_pct
 
 alterparam vs=50m
 reset
-tran 5n $&tend
+tran 20n $&tend
 meas tran peak max v(vout) from=$&ton to=$&tend
 meas tran final avg v(vout) from=$&tlast to=$&tend
 meas tran vrail_pin avg v(vrail) from=$&tlast to=$&tend
@@ -53,7 +56,7 @@ print range0_50mv_pct
 alterparam rng=1
 alterparam vs=0.2m
 reset
-tran 5n $&tend
+tran 20n $&tend
 meas tran peak max v(vout) from=$&ton to=$&tend
 meas tran final avg v(vout) from=$&tlast to=$&tend
 let range1_0p2mv_pct = (peak - final)/2*100
@@ -61,7 +64,7 @@ print range1_0p2mv_pct
 
 alterparam vs=2m
 reset
-tran 5n $&tend
+tran 20n $&tend
 meas tran peak max v(vout) from=$&ton to=$&tend
 meas tran final avg v(vout) from=$&tlast to=$&tend
 let range1_2mv_pct = (peak - final)/2*100

@@ -1,4 +1,4 @@
-.subckt ks_trim VRAIL E X T0 T1 T2 T3 T4 T5 T6 VBN PD PDB VSS
+.subckt ks_trim VRAIL E X AMP T0 T1 T2 T3 T4 T5 T6 VBN PD PDB VSS
 
 * UNIT CURRENT REFERENCE
 * The step is 2 Iu/gm1, and gm1 of the weak-inversion pair barely moves with temperature
@@ -89,6 +89,16 @@ XSX5 X t5b n5 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSE6 E t6b n6 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSX6 X T6 n6 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XSZ X VRAIL nz VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; always on, as the other switches
+
+* COMMON CURRENT RETURN
+* At every code E and X each carry 64 units more than the pair gives them, so M4 and M5 run
+* 3 % above a quarter of the gain stage's sink and E sits 1 mV under X. With the pair's drains
+* 1 mV apart, the input error moved between 100 and 1 mV by 0.2 uV more than the loop gain
+* explains. XMK sinks about four times the 64 units from AMP, so M6 carries four times M5's
+* current again. L 2 um keeps it at a third of the area of 1/4 units. The hv threshold peaks near
+* L 2 um, so it carries about 0.76 of the plain W/L ratio. W is 10 % above an exact copy at tt,
+* because the drawn core at fs_hot, where the copy falls to 0.95, needs the full current.
+XMK AMP ref VSS VSS sg13_hv_nmos w=184u l=2u ng=8 ; 23 um fingers, 0.66 uA at tt
 
 * POWER-DOWN
 XMPD ref PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1

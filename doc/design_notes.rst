@@ -1319,27 +1319,62 @@ Rail shift read from a transient fallback
    ``gshunt`` in the model's two DC decks removed the fallback, and the two then agree within
    0.005 dB at tt and fs_hot.
 
-Model's 1 mV term on the extracted core (open)
-   With the trim drawn, model_term_1mv reads 0.029 % of reading at tt and 0.063 % at fs_hot
-   against 0.02 % on the extracted core, while the schematic core gives 0.008 % (``signoff sim``
-   of the model bench at tt and fs_hot, with and without ``--schematic``). The model takes the
-   offset at 100 mV and carries it down to 1 mV through the loop gain that core_loop measures,
-   and that gain is the same on both netlists (493 to 891 thousand from 1 to 100 mV). The input
-   error of the extracted core_dc sweep, however, falls by only 0.92 uV from 100 to 1 mV,
-   against 1.13 uV on the schematic, so the extracted core has a DC term of about 0.2 uV that
-   moves with the operating point and that the loop gain does not explain. The shunt is not
-   the cause, because the row read 0.026 % at tt before it was added, and a copy with 2 um
-   steering switches gave the same 0.008 % on the schematic. Before the trim was drawn the row
-   read at most 0.0055 %. In a scratch copy of the extracted netlist with the trim's rhigh
-   segments made a thousand times longer, so the trim carries almost no current, the model
-   bench gave 0.006 % at tt and a 1 mV error of -0.163 % against -0.875 % (model_bench.py run
-   by hand on that netlist, tt). The term therefore comes from the trim's current at code 0,
-   whose imbalance between E and X moves with the operating point by a fraction of a microvolt
-   on the extracted core. The units' drain voltage is not the main lever. It differs by 0.11 V
-   between bit 6 (2.305 V) and bit 0 (2.419 V), because every steering switch has the same
-   size, but a scratch copy with switches scaled to their bit's weight moved the offset at code
-   0 only from -3.8 to -3.0 uV (offset bench at tt, schematic, against +3.5 uV without the
-   trim). The mechanism is not found yet, so the row fails.
+Channel's DC points at ss_cold
+   The CI run of 5316669 printed model_term_rail at 17.5 dB at ss_cold. The channel deck solved
+   each of its four points afresh after a reset, and at ss_cold the point at 50 mV fell through
+   gmin and source stepping into ngspice's transient fallback (channel_dc deck run by hand on the
+   extracted core). The deck now runs one nested DC sweep, the shunt voltage from 1 to 50 mV in
+   1 mV steps inside and the rail from 3.0 to 3.6 V in 0.1 V steps outside, so only its first
+   point is solved afresh and every other point starts from its neighbour. At tt it prints the
+   same ten figures to the last digit as the separate points did. It stops with an error if the
+   corner's rail is not one of its points.
+
+Quasi-static start at sf_cold
+   In the same CI run the railstart bench at sf_cold was stopped after 30 minutes, in one point
+   that had run through every fallback of ngspice, after singular-matrix warnings on the R2
+   chain's and the trim chain's extracted nets. A 1 pS ``gshunt`` in the deck lets the whole
+   sweep finish in 463 s at sf_cold (deck from that run, by hand, extracted core). The shunt pulls
+   a node towards ground by 3.6 pA at most, so it cannot start a dead bias.
+
+Print step taken as the largest step
+   ngspice takes the smaller of the print step and a fiftieth of the run as its largest time
+   step, so the wake-up, overshoot and range change decks, with a 5 ns print step, ran 12,478
+   steps in a 62 us transient whatever the circuit did. On the extracted core with the trim one
+   such transient took 234 s at tt, and the CI run of 5316669 stopped the wake-up overshoot bench
+   at ss_cold after 30 minutes. A 20 ns print step gives 3,201 steps in 62 s with the same peak
+   and final value to 1 uV (wake-up overshoot deck at 1 mV, tt, by hand), and the range change's
+   settling times moved by at most 6 ns (16.379 against 16.373 us and 22.167 against 22.169 us,
+   rangestep deck at 0.2 mV, tt). The load step deck has 100 ns edges and now runs at 10 ns.
+
+Model's 1 mV term on the extracted core
+   With the trim drawn, model_term_1mv read 0.029 % of reading at tt and 0.063 % at fs_hot
+   against 0.02 % on the extracted core (``signoff sim`` of the model bench), where it read at
+   most 0.0055 % before the trim. In a scratch copy of the extracted netlist with the trim's
+   rhigh segments made a thousand times longer, so the trim carries almost no current, the term
+   fell to 0.006 % at tt (model_bench.py run by hand on that netlist). Scaling the steering
+   switches with their bit's weight moved the offset at code 0 only from -3.8 to -3.0 uV
+   (offset bench at tt, schematic), so the units' drain voltages were not the lever.
+
+   The cause is the trim's common current. At every code E and X each carry 64 units (149 nA at
+   tt) on top of the pair's current, so M4 and M5 run 3 % above a quarter of M6's sink and E
+   sits 1 mV below X. We ran the model's core_dc deck by hand on the schematic core at tt and
+   read how far the input error falls from 100 to 1 mV. It falls by 0.96 uV with the trim, on
+   the schematic and the extracted core alike, and by 1.19 uV with the trim's rhigh made a
+   thousand times longer. Ideal 149.3 nA sinks at E and X in place of the trim gave 0.96 uV,
+   while the code 0 imbalance alone (0.19 nA into X) gave 1.18 uV, so the common current and
+   not the imbalance moves the error. An ideal 597 nA sink at AMP, four times the 64 units,
+   restored 1.19 uV and took E to within 0.3 mV of X. On the extracted core the same ideal sink
+   took the term from 0.029 to 0.0056 % at tt (model_bench.py by hand).
+
+   ks_trim now has XMK, an NMOS at the units' gate node that sinks four times the 64 units from
+   AMP (168 um by 2 um in eight fingers, drawn right of the trim reference). The hv threshold
+   peaks near L 2 um, so a 2 um device carries 0.76 of the plain W/L ratio to the 4 um units,
+   and W is sized for 0.60 uA at tt. Against four times the trim's E current it reads 1.00 at
+   tt, 0.97 at ff_hot, 0.95 at fs_hot and 1.11 at sf_cold (core_dc deck with ammeters, schematic
+   core). With XMK drawn and extracted the term is 0.0057 % at tt (model_bench.py by hand on
+   the new extraction). In the same run the offset at 100 mV and code 0 is 4.0 uV against 10.0 uV
+   before, and the amplifier's A0 at 1 mV is 400 thousand against 493 thousand, because XMK
+   loads AMP. This was the first attempt on the row.
 
 Continuous integration
 ----------------------

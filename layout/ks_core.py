@@ -36,6 +36,7 @@ STACK_W, STACK_L = 10, 2                        # XMA, XMB
 FOLLOWER_W, FOLLOWER_L = 1, 4                   # XMF
 SOURCE_W, SOURCE_L = 0.5, 4                     # XMS
 RHIGH_W, RHIGH_L, RHIGH_COUNT = 0.5, 25, 24     # XR01..XR24
+RETURN_W, RETURN_L, RETURN_NG = 184, 2, 8       # XMK
 
 # ARRANGEMENT
 # Resistor row from position -15 to +15: A is R1A, B a unit of R1B, 2 a unit of R2, D a dummy.
@@ -915,6 +916,30 @@ def build():
         via(2, x, y)
     for net, (x, y) in verticals.items():
         vwire(3, x, min(y_track for name, y_track, _ in trim_tracks if name == net), y)
+
+    # COMMON CURRENT RETURN
+    # XMK right of the reference devices. Its gate track under the row climbs on Metal3 to the
+    # ref track over the band. The array's top tie below covers the lower half of the 23 um
+    # fingers for LU.b.
+    x_link = discharge.x2 + 1.0
+    sink = Row("nmosHV", x_link + 1.0, y_band - RETURN_W / RETURN_NG, RETURN_L, RETURN_W / RETURN_NG,
+               [(RETURN_NG, "AMP", "VSS", "ref")])
+    y_gate = sink.y - 0.9
+    xs = sink.gate_taps(["ref"], -1, y_gate)
+    hwire(2, x_link, max(xs), y_gate)
+    via(2, x_link, y_gate)
+    vwire(3, x_link, y_gate, high)
+    via(2, x_link, high)
+    hwire(2, discharge.xs("ref")[0], x_link, high)
+    xs = sink.column_tap("AMP", low)
+    hwire(2, xs[0], trunk["AMP"], low)
+    land("AMP", low)
+    sink_tie = tie("ptap1", sink.x1, sink.x2, y_tie, 0.78)
+    sink.column_to("VSS", sink_tie)
+    via(1, sink.x1 + 0.4, sink_tie)
+    hwire(2, discharge.xs("VSS")[0], sink.x1 + 0.4, sink_tie)
+    # The oxide runs down into the array's own, because a gap under 0.86 fails TGO.e
+    box("ThickGateOx", x_link, min(y_gate - 0.9, y_res - 1.1), sink.x2 + 1.0, well_top + 0.3)
 
     # TRUNKS AND PINS
     # Each pin at its own height so the labels stay apart; AMP and GATE side by side at the

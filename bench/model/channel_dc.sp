@@ -3,7 +3,7 @@
 .include ../fixture.spice
 .include ../start.spice
 
-.param vs=50m rng=0
+.param vs=1m rng=0
 
 * SOURCES
 VRAILSET railset 0 {vdd}
@@ -20,36 +20,42 @@ XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 * matrix, which otherwise sent the channel's operating point at the low rail to ngspice's
 * transient fallback and left microvolts of error in the rail shift.
 .options reltol=1e-6 vntol=1e-10 gshunt=1e-12
+.csparam vdd={vdd}
 
 .control
-alterparam vs=1m
-reset
-op
-let vout_1m = v(vout)
-let vsense_1m = v(rsp) - v(rsn)
-let vrail_1m = v(vrail)
+* ONE SWEEP
+* The shunt voltage inside, in 1 mV steps, and the rail outside, in 0.1 V steps, so that every
+* point starts from its neighbour. Separate operating points solve each afresh, and at ss_cold the
+* one at 50 mV fell through gmin and source stepping to the transient fallback.
+dc vloadset 1m 50m 1m vrailset 3.0 3.6 0.1
+let points = 50
+let at_vdd = points * floor((vdd - 3.0) / 0.1 + 0.5)
+let at_high = points * 6
+let top = points - 1
+let vsense = v(rsp) - v(rsn)
+let rail_set = v(railset)
+if abs(rail_set[at_vdd] - vdd) gt 1m
+  echo "error: the sweep has no point on the corner's rail"
+  quit 1
+end
+
+let vout_1m = v(vout)[at_vdd]
+let vsense_1m = vsense[at_vdd]
+let vrail_1m = v(vrail)[at_vdd]
 print vout_1m vsense_1m vrail_1m
 
-alterparam vs=50m
-reset
-op
-let vout_50m = v(vout)
-let vsense_50m = v(rsp) - v(rsn)
-let vrail_50m = v(vrail)
+let vout_50m = v(vout)[at_vdd + top]
+let vsense_50m = vsense[at_vdd + top]
+let vrail_50m = v(vrail)[at_vdd + top]
 print vout_50m vsense_50m vrail_50m
 
 * RAIL SPAN
-alterparam vdd=3.0
-reset
-op
-let vout_rail_low = v(vout)
-let vrail_low = v(vrail)
+let vout_rail_low = v(vout)[top]
+let vrail_low = v(vrail)[top]
 print vout_rail_low vrail_low
 
-alterparam vdd=3.6
-reset
-op
-let vout_rail_high = v(vout)
-let vrail_high = v(vrail)
+let vout_rail_high = v(vout)[at_high + top]
+let vrail_high = v(vrail)[at_high + top]
 print vout_rail_high vrail_high
 .endc
+.end
