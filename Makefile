@@ -112,11 +112,15 @@ trim-300:
 	grep -h '^row\|mismatch' build/trim_300.txt; \
 	exit $$status
 
-# The trim's 128 codes on the extracted core at tt, against the schematic core of the CI rows
+# The trim's rows on the extracted core: its 128 codes at the channel's five corners and the
+# search over 30 samples at tt. CI takes the same rows on the schematic core.
 trim-extracted: layout
 	@mkdir -p build
-	signoff sim $(CROSSINGS) trimstep --corner tt --out build/signoff/trim_extracted > build/trim_extracted.txt 2>&1 || (tail -20 build/trim_extracted.txt; exit 1)
-	@grep -h '^trimstep' build/trim_extracted.txt
+	@status=0; \
+	signoff sim $(CROSSINGS) trimstep --corner tt,ss_cold,ff_hot,fs_hot,sf_cold -j 5 --out build/signoff/trim_extracted > build/trim_extracted.txt 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) trim --corner tt -j $(JOBS) --out build/signoff/trim_search_extracted > build/trim_search_extracted.txt 2>&1 || status=1; \
+	grep -h '^row\|^trimstep\|mismatch' build/trim_extracted.txt build/trim_search_extracted.txt; \
+	exit $$status
 
 # Range changes at five shunt voltages and the range 1 wake-up at four, at tt and ss_cold
 range-records:

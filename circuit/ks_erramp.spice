@@ -25,7 +25,7 @@ XM4 E E VRAIL VRAIL sg13_hv_pmos w=400u l=2u ng=40 ; diode, 10 um fingers
 XM5 X E VRAIL VRAIL sg13_hv_pmos w=400u l=2u ng=40
 
 * OFFSET TRIM
-XTRIM VRAIL E X AMP T0 T1 T2 T3 T4 T5 T6 VBN PD PDB VSS ks_trim
+XTRIM VRAIL E X AMP T0 T1 T2 T3 T4 T5 T6 VBN PD PDB RUN VSS ks_trim
 
 * TAIL, 4 units of 2.5 uA with cascodes
 * Table nmos tt L 4 um, 27 C, VSB 0, VDS 0.5 V, ID/W 1.25 A/m gives gm/ID 5.9 S/A, gds/ID 0.041 /V,

@@ -1,4 +1,4 @@
-.subckt ks_trim VRAIL E X AMP T0 T1 T2 T3 T4 T5 T6 VBN PD PDB VSS
+.subckt ks_trim VRAIL E X AMP T0 T1 T2 T3 T4 T5 T6 VBN PD PDB RUN VSS
 
 * UNIT CURRENT REFERENCE
 * The step is 2 Iu/gm1, and gm1 of the weak-inversion pair barely moves with temperature
@@ -12,6 +12,13 @@ XMS b VBN VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 ; stack current from the bias, 0
 XMA a a VRAIL VRAIL sg13_hv_pmos w=10u l=2u ng=1 ; wide, weak inversion
 XMB b b a VRAIL sg13_hv_pmos w=10u l=2u ng=1 ; as XMA
 XMF ref b r VRAIL sg13_hv_pmos w=1u l=4u ng=1 ; narrow and long, strong inversion at 0.3 uA
+
+* START
+* The units' gate node charges from 0.3 uA alone, which took about 3 us after the bias started
+* and moved VOUT after the loop's release. Until RUN rises XMST shorts R, so the
+* follower runs at about 1 uA and the node settles while AMP and X are still held. The follower
+* stays off in power-down whatever RUN does.
+XMST r RUN VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
 XR01 VRAIL r01 VRAIL rhigh w=0.5u l=25u b=0 ; 24 x 74 kOhm, 1.77 MOhm, in an n-well at VRAIL
 XR02 r01 r02 VRAIL rhigh w=0.5u l=25u b=0 ; R segment
 XR03 r02 r03 VRAIL rhigh w=0.5u l=25u b=0 ; R segment

@@ -886,17 +886,23 @@ Wake-up with the trim
 ~~~~~~~~~~~~~~~~~~~~~
 
 The trim's unit gate node charges from the reference's 0.3 uA alone, and on the drawn core it
-takes about 3 us after the bias starts to reach its final 0.47 V, so it is still rising when RUN
-releases the loop. Each bit's drain node then falls from the rail's side to its switch's
+took about 3 us after the bias started to reach its final 0.47 V, so it was still rising when
+RUN released the loop. Each bit's drain node then falls from the rail's side to its switch's
 threshold at a rate set by its own wiring, so the E and X sides start their share a few hundred
 nanoseconds apart. At 50 mV on the extracted core at tt VOUT had settled by 5 us after EN and
 then rose 8 mV above its final value at 6 us, back within 0.5 % by 7 us (``ngspice`` run of the
 wakeup bench's deck from the CI run of the main job, with the trim's nodes saved). The wakeup row
 at tt went from 2.35 to 4.67 us and wakeup_overshoot from 5e-7 to 0.42 %FS (``signoff sim`` of
-every row bench at tt, ks_core extracted). On the schematic core the same event falls inside the
-first settling and wakeup stays at 2.38 us. Both rows still hold. The fix, not built yet, is a
-start current into the gate node through two series PMOS gated by PD and RUN, so the trim
-settles while AMP and X are still held and draws nothing in power-down.
+every row bench at tt, ks_core extracted). XMK, which hangs on the same node, made it worse: the
+main job of 51272ed read 5.76 us for wakeup and 0.85 %FS for wakeup_overshoot at tt, and the
+wakeup deck by hand on that extraction read 7.85 us at ss_cold, 8.67 us in range 1 at ss_cold
+and 8.04 us at sf_cold against the 10 us limit.
+
+XMST now shorts R until RUN rises, so the follower runs at about 1 uA while AMP and X are held
+and the node settles before the release. RUN is low in power-down too, but PDB then holds the
+follower off, so the trim still draws nothing. With XMST in the extracted netlist the wakeup
+deck read 2.35 us at tt, 2.84 us at ss_cold, 3.74 us in range 1 at ss_cold and 2.92 us at
+sf_cold, and the overshoot deck 0 in range 0 at tt (decks by hand on the extraction with XMST).
 
 Design failures
 ---------------
@@ -1366,15 +1372,31 @@ Model's 1 mV term on the extracted core
    restored 1.19 uV and took E to within 0.3 mV of X. On the extracted core the same ideal sink
    took the term from 0.029 to 0.0056 % at tt (model_bench.py by hand).
 
-   ks_trim now has XMK, an NMOS at the units' gate node that sinks four times the 64 units from
-   AMP (168 um by 2 um in eight fingers, drawn right of the trim reference). The hv threshold
-   peaks near L 2 um, so a 2 um device carries 0.76 of the plain W/L ratio to the 4 um units,
-   and W is sized for 0.60 uA at tt. Against four times the trim's E current it reads 1.00 at
-   tt, 0.97 at ff_hot, 0.95 at fs_hot and 1.11 at sf_cold (core_dc deck with ammeters, schematic
-   core). With XMK drawn and extracted the term is 0.0057 % at tt (model_bench.py by hand on
-   the new extraction). In the same run the offset at 100 mV and code 0 is 4.0 uV against 10.0 uV
-   before, and the amplifier's A0 at 1 mV is 400 thousand against 493 thousand, because XMK
-   loads AMP. This was the first attempt on the row.
+   ks_trim now has XMK, an NMOS at the units' gate node that sinks about four times the 64 units
+   from AMP, drawn in eight fingers right of the trim reference. The hv threshold peaks near L
+   2 um, so a 2 um device carries about 0.76 of the plain W/L ratio to the 4 um units. A first
+   size of 168 um, an exact copy at tt, reads 1.00 of four times the trim's E current at tt,
+   0.97 at ff_hot, 0.95 at fs_hot and 1.11 at sf_cold (core_dc deck with ammeters, schematic
+   core). Drawn and extracted, it met the row at tt (0.0057 %), ss_cold (0.0059 %), ff_hot
+   (0.0024 %) and sf_cold (0.0049 %), but gave 0.0200 % at fs_hot, at the limit. There even an
+   ideal sink of exactly four times the E current left 0.0183 %, and the term fell as the sink
+   grew (0.0187 % at 176 um, 0.0160 % at 184 um), while the schematic core at fs_hot gave
+   0.0063 % with the first size and 0.0072 % with no trim current. Junction areas and the kit's
+   pre_layout switch, each removed from the extracted netlist in turn, did not change the fs_hot
+   figure (0.0204 and 0.0200 %), so the part of the term that the larger sink takes up at fs_hot
+   is still not explained. XMK is now 184 um (23 um fingers), 10 % above an exact copy at tt,
+   and gives 0.0035 % at tt, 0.0026 % at ss_cold, 0.0004 % at ff_hot, 0.0070 % at sf_cold and
+   0.0160 % at fs_hot. All the figures of this paragraph are model_bench.py runs by hand on the
+   extracted netlist, the last five with the fingers set to 23 um in it. The offset at 100 mV
+   and code 0 fell from 10.0 to 4.0 uV at tt with the first size, and the amplifier's A0 at
+   1 mV from 493 to 400 thousand, because XMK loads AMP. This was the first attempt on the row.
+
+Model's fault at ss_cold
+   In the CI run of 5316669 the model fault rb_at_rc_size was not caught, because its core_dc
+   sweep lost the loop at 0.1 mV at ss_cold and gave no value there, and model_bandwidth held at
+   the other corners. With XMK at its first size in the core the same sweep finishes at ss_cold and the model's
+   bandwidth with the fault is 224 kHz against the row's 300 kHz (model_bench.py by hand on the
+   extracted core with the fault's RB segments).
 
 Continuous integration
 ----------------------

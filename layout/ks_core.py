@@ -17,7 +17,7 @@ GAIN_W, GAIN_NG, GAIN_COUNT = 400, 40, 4        # XM6A..D, at the mirror's lengt
 TAIL_W, TAIL_L, TAIL_COUNT = 2, 4, 4            # XM3_*, and XM3C_* above them
 SINK_COUNT = 8                                  # XM7_*, XM7C_*, tail units
 LOOP_W, LOOP_L = 3, 1                           # XMPL
-PULLUP_W, PULLUP_L = 1, 0.5                     # XMPU, and the trim's XMPU
+PULLUP_W, PULLUP_L = 1, 0.5                     # XMPU, and the trim's XMPU and XMST
 HOLD_W, HOLD_L = 2, 0.5                         # XMXE
 SECTION_W, SECTION_L = 2, 0.5                   # XMCS
 CLAMP_W, CLAMP_L = 1, 0.5                       # XMCH
@@ -849,7 +849,8 @@ def build():
 
     # REFERENCE DEVICES
     x = seg_x[-1] + RHIGH_W + 2.0 + 0.62
-    follower = Row("pmosHV", x, y_band - FOLLOWER_W, FOLLOWER_L, FOLLOWER_W, [(1, "ref", "r", "b")])
+    start = Row("pmosHV", x, y_band - PULLUP_W, PULLUP_L, PULLUP_W, [(1, "r", "VRAIL", "RUN")])
+    follower = Row("pmosHV", start.x2 + 1.0, y_band - FOLLOWER_W, FOLLOWER_L, FOLLOWER_W, [(1, "ref", "r", "b")])
     diodes = Row("pmosHV", follower.x2 + 1.0, y_band - STACK_W, STACK_L, STACK_W,
                  [(1, "b", "a", "b"), (1, "a", "VRAIL", "a")])
     release = Row("pmosHV", diodes.x2 + 1.0, y_band - PULLUP_W, PULLUP_L, PULLUP_W, [(1, "b", "VRAIL", "PDB")])
@@ -865,16 +866,18 @@ def build():
     verticals["ref"] = (x_ref, high)
     (x_r,) = follower.column_to("r", link + 0.145)
     via(1, x_r, link)
+    (x_start,) = start.column_to("r", link + 0.145)
+    via(1, x_start, link)
     via(1, seg_x[-1] + RHIGH_W / 2, head)
     hwire(2, seg_x[-1] + RHIGH_W / 2, x_r, link)
     (x_a,) = diodes.column_to("a", link + 0.145)
     stack(x_a, link, 1, 3)
 
     # Reference gates, with the PDB pin at the right edge
-    gate_nets = ["a", "b", "PDB", "VBN", "PD"]
+    gate_nets = ["a", "b", "PDB", "VBN", "PD", "RUN"]
     tracks = {net: y_band - STACK_W - 0.9 - BAND_PITCH * k for k, net in enumerate(gate_nets)}
     taps = {net: [] for net in gate_nets}
-    for row in (follower, diodes, release, source, discharge):
+    for row in (start, follower, diodes, release, source, discharge):
         for net in {gate for _, _, gate in row.fingers}:
             taps[net] += row.gate_taps([net], -1, tracks[net])
     b_link = (release.x2 + source.x1) / 2
@@ -883,7 +886,7 @@ def build():
         vwire(3, x, tracks[net], y)
         via(2, x, tracks[net])
         hwire(2, min(taps[net] + [x]), max(taps[net] + [x]), tracks[net])
-    for net in ("VBN", "PD"):
+    for net in ("VBN", "PD", "RUN"):
         hwire(2, min(taps[net]), trunk[net], tracks[net])
         land(net, tracks[net])
     y = tracks["PDB"]
@@ -891,8 +894,8 @@ def build():
     pin_box("PDB", 2, x_right - 0.6, y - 0.15, x_right, y + 0.15)
 
     # Reference ties. VRAIL joins the logic's on Metal4 and VSS drops to the array's top tie on Metal3.
-    ntap_y = tie("ntap1", follower.x1, release.x2, y_tie, 1.0)
-    for row in (diodes, release):
+    ntap_y = tie("ntap1", start.x1, release.x2, y_tie, 1.0)
+    for row in (start, diodes, release):
         row.column_to("VRAIL", ntap_y)
     rail.append(diodes.xs("VRAIL")[0])
     stack(rail[-1], ntap_y, 1, 4)
@@ -906,8 +909,8 @@ def build():
     vwire(3, x, trim_ties[-1], ptap_y)
     stack(x, trim_ties[-1], 1, 3)
     reference_bottom = min(tracks.values()) - 0.6
-    box("NWell", follower.x1 - 0.62, y_band - STACK_W - 0.62, release.x2 + 0.62, well_top)
-    box("ThickGateOx", follower.x1 - 1.0, reference_bottom - 0.3, discharge.x2 + 1.0, well_top + 0.3)
+    box("NWell", start.x1 - 0.62, y_band - STACK_W - 0.62, release.x2 + 0.62, well_top)
+    box("ThickGateOx", start.x1 - 1.0, reference_bottom - 0.3, discharge.x2 + 1.0, well_top + 0.3)
 
     # Array tracks to the verticals
     for net, y, xs in trim_tracks:

@@ -231,7 +231,7 @@ Other targets:
 | `make crossings` | every row bench and the op print at the eight crossings |
 | `make offset-300` | the offset bench with 300 mismatch samples at tt |
 | `make trim-300` | the trim search with 300 mismatch samples at tt, residual at 27, -40 and 125 C |
-| `make trim-extracted` | every trim code on the extracted core at tt |
+| `make trim-extracted` | the trim rows on the extracted core: every code at the five corners and the search over 30 samples at tt |
 | `make wakeup-sweep` | wake-up at 1, 10, 50 and 100 mV at tt and ss_cold |
 | `make range-records` | range changes at 0.2, 1, 2, 5 and 15 mV and range 1 wake-up at 0.2, 2, 10 and 20 mV, at tt and ss_cold |
 | `make en-sweep` | EN thresholds at 3.0 and 3.6 V on sf and fs |
