@@ -700,10 +700,10 @@ nearest zero is kept.
      - +-250
      - ``signoff sim``, schematic
 
-The trim adds 1.3 uA to the rail current while the channel is on and nothing in power-down. Its
-unit current settles about 3 us after EN, after the loop has been released, so with a large
-code the first reading after a wake-up carries part of the trim's correction as a transient
-(see Power-down and wake-up).
+The trim draws about 1.6 uA from the rail at tt while the channel is on (its reference stack,
+its units and the return of their common current to the gain stage), and nothing in power-down. Its unit current
+settles while the loop is still held after EN, so the first reading after a wake-up carries no
+part of the trim's correction as a transient (see Power-down and wake-up).
 
 Power-down and wake-up
 ----------------------
@@ -742,11 +742,10 @@ compensation capacitor at the input pair's small-signal current. Before the trim
 range 1, CI run of 9bb974d). The ADC must not sample before the wake-up time of the lowest expected Vsense has
 passed.
 
-The table and curves above date from the channel before the offset trim. With the trim in the
-drawn core, the trim's unit current settles about 3 us after EN, after the loop is released, and
-at 50 mV VOUT rises 8 mV above its final value at 6 us. Wake-up at 50 mV is then 4.67 us and in
-range 1 at 10 mV 5.35 us at tt, and the overshoot is 0.42 %FS (``signoff sim`` of the row benches
-at tt, ks_core extracted).
+The table and curves above date from the channel before the offset trim. With the trim and its
+start switch in the drawn core, wake-up at 50 mV is 2.35 us at tt, 2.84 us at ss_cold and
+2.92 us at sf_cold, and in range 1 at 10 mV 3.74 us at ss_cold (wakeup deck run by hand on the
+extracted core of 66623e4).
 
 .. image:: datasheet_wakeup.png
    :alt: VOUT after EN at 1, 10, 50 and 100 mV, and wake-up time against Vsense

@@ -222,7 +222,9 @@ now.
      - Seven bits, the step taken as 2 Iu/gm1, no unit unbalanced at code 0. ks_trim steers
        bits 0 to 5 to E when set and bit 6 to X when set, with one fixed unit at X, so E and X
        each take 64 units at code 0. The unit current is VSG/R on rhigh, so the step holds
-       over temperature.
+       over temperature. XMK returns four times the 64 units' common current to AMP, so the
+       mirror keeps its current ratio to the gain stage, and XMST settles the units' gate node
+       before RUN.
      - Project rows ``trim_step`` (24 to 40 uV), ``trim_dnl`` (above -0.5 steps),
        ``trim_reach_up`` and ``trim_reach_down`` (at least 1.5 mV), ``trim_step_cold`` and
        ``trim_step_hot`` (within 20 %) at every corner, the offset at code 0 printed by the

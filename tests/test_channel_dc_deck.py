@@ -1,9 +1,8 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import control_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 TOY = ROOT / "tests/cases/channel_dc_toy.sp"
@@ -13,20 +12,9 @@ FIGURES = ["vout_1m", "vsense_1m", "vrail_1m", "vout_50m", "vsense_50m", "vrail_
 
 def run(folder, vdd):
     """The channel DC deck's control section on the toy at one corner rail. Returns (rc, figures)."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    text = (ROOT / "bench/model/channel_dc.sp").read_text()
-    control = re.search(r"(?ms)^\.control\s*$.*?^\.endc\s*$", text)[0]
+    control = control_decks.control(ROOT / "bench/model/channel_dc.sp")
     toy = TOY.read_text().replace(".param vdd=3.3", f".param vdd={vdd}")
-    deck = folder / "channel_dc.sp"
-    deck.write_text(f"{toy}\n{control}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    found = {}
-    for line in done.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match[1]] = float(match[2])
-    return done.returncode, found
+    return control_decks.run(folder, "channel_dc", f"{toy}\n{control}\n.end\n", timeout=120)
 
 
 @pytest.mark.parametrize("vdd", [3.0, 3.3, 3.6])

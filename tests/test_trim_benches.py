@@ -1,9 +1,9 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import control_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 TOY = ROOT / "tests/cases/trim_toy.sp"
@@ -16,8 +16,7 @@ END_FIGURES = ["step_cold_uv", "step_cold_pct", "step_hot_uv", "step_hot_pct"]
 # HELPERS
 
 def control(bench):
-    text = (ROOT / "bench" / f"{bench}.sp").read_text()
-    return re.search(r"(?ms)^\.control\s*$.*?^\.endc\s*$", text)[0]
+    return control_decks.control(ROOT / "bench" / f"{bench}.sp")
 
 
 def trim_figures(name):
@@ -26,23 +25,12 @@ def trim_figures(name):
 
 def run(folder, bench, output="vout", **params):
     """The bench's own control section on the toy, with some parameters changed. Returns (rc, figures)."""
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
     toy = TOY.read_text()
     for name, value in params.items():
         toy, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", toy)
         assert count == 1, name
     toy = re.sub(r"\bvout\b", output, toy)
-    deck = folder / f"{bench}.sp"
-    deck.write_text(f"{toy}\n{control(bench)}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    found = {}
-    for line in done.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            assert match[1] not in found, f"{match[1]} printed twice"
-            found[match[1]] = float(match[2])
-    return done.returncode, found
+    return control_decks.run(folder, bench, f"{toy}\n{control(bench)}\n.end\n")
 
 
 @pytest.fixture(scope="module")
