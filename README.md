@@ -106,7 +106,7 @@ ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics
 | signoff/kokum_shunt.toml | models | every locked row and the project rows of both ranges at tt, ss_cold, ff_hot, fs_hot and sf_cold, with ks_core extracted from its layout |
 | signoff/kokum_shunt_margin.toml | models | VDS - VDSsat of M1 and M2 from device probes, and the offset trim (every code at five corners, the search over 30 samples), with ks_core as a schematic |
 | signoff/ks_core.toml | analog | DRC, LVS and extraction of ks_core, with the channel's gain on the extracted core |
-| signoff/crossings/kokum_shunt_crossings.toml | models | the crossings and the longer records, outside CI |
+| signoff/crossings/kokum_shunt_crossings.toml | models | the crossings and the longer records, and the offset trim's rows on the extracted core, outside CI |
 
 ## Results
 
@@ -255,11 +255,11 @@ are in the design notes.
   matplotlib for the datasheet's curves and scipy for the wiring script's sparse solve).
 
 signoff/pending lists the rows and parts that are not met or not built: the range change at
-0.2 mV from range 1 to range 0, which misses its 20 us after three attempts, the model's 1 mV
-term on the extracted core, missed since the trim was drawn, the CI time, the trim's start
-current, the clean range change and light-load wake-up rows with their review cases, the
-register block ks_ctrl with its flow and EN_L, and the layouts of ks_bias, ks_lshift, ks_vgood
-and the top cell. The
+0.2 mV from range 1 to range 0, which misses its 20 us after three attempts, the CI time, the
+operating points that the start-up benches still reach through ngspice's transient fallback,
+the clean range change and light-load wake-up rows with their review cases, the register block
+ks_ctrl with its flow and EN_L, and the layouts of ks_bias, ks_lshift, ks_vgood and the top
+cell. The
 design notes (doc/design_notes.rst) and the design review (doc/design_review.rst) hold the
 operating point, the model, the failures met on the way, the records and the cases that each
 test covers.
