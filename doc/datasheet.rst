@@ -626,23 +626,23 @@ nearest zero is kept.
      - 36.9
      - uV
      - 24 to 40
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
    * - Worst DNL
      - 27 C, over the five corners
-     - -0.093
+     - -0.094
      - -0.076
      -
      - steps
      - -0.5 min
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
    * - Reach from code 0
      - up and down, 27 C, over the five corners
      - 1.76
-     - 1.99
+     - 1.98
      -
      - mV
      - 1.5 min
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
    * - Step at -40 C against 27 C
      - over the five corners
      - -9.4
@@ -650,55 +650,57 @@ nearest zero is kept.
      - -6.8
      - %
      - +-20
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
    * - Step at 125 C against 27 C
      - over the five corners
-     - -1.6
+     - -1.5
      - +0.5
      - +2.2
      - %
      - +-20
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
    * - Offset shift at code 0
      - tt, 27 C
      -
-     - -7.4
+     - -2.3
      -
      - uV
      -
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
    * - Untrimmed offset, 3 sigma
      - tt, 30 samples, range 1, 27 C
      -
-     - 1.05
+     - 1.12
      -
      - mV
      - 2 max
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
    * - Trimmed offset, mean +- 3 sigma
      - tt, 30 samples, worse range, 27 C
-     - -36.4
+     - -33.5
      -
-     - 37.2
+     - 35.0
      - uV
      - +-100
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
    * - Trimmed offset, mean +- 3 sigma
      - tt, 30 samples, worse range, -40 C
-     - -114.4
+     - -96.7
      -
-     - 119.8
+     - 125.8
      - uV
      - +-250
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
    * - Trimmed offset, mean +- 3 sigma
      - tt, 30 samples, worse range, 125 C
-     - -82.5
+     - -51.4
      -
-     - 75.1
+     - 45.1
      - uV
      - +-250
-     - ``signoff sim``, schematic
+     - trim-extracted, extracted
+
+The trim-extracted source is ``make trim-extracted`` on commit 66623e4, with ks_core extracted.
 
 The trim draws about 1.6 uA from the rail at tt while the channel is on (its reference stack,
 its units and the return of their common current to the gain stage), and nothing in power-down. Its unit current

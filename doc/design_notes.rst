@@ -774,18 +774,13 @@ step still lands inside 24 to 40 uV at every corner.
 Results
 ~~~~~~~
 
-The trim's rows run in the margin configuration, on the schematic core. Each code is a fresh
-operating point with gmin stepping, about 1.5 s on the schematic and 7 to 8 s on the extracted
-core, whose array is 274 separate fingers. 128 codes at five corners and some 25 solves for each
-of 30 samples would have added well over an hour to CI on the extracted core. Extraction here
-carries capacitance only, so the DC figures of the two netlists should differ only by the
-mismatch draws of the split fingers. ``make trim-extracted`` runs the 128 codes on the extracted
-core at tt outside CI. It has not been run to the end yet: a first run at low priority beside
-CI had solved 13 codes in 25 minutes and was stopped. The model's 1 mV term below shows that the
-extracted core does differ from the schematic by a fraction of a microvolt at DC.
-
-The following figures are from the ``signoff sim`` runs of the trimstep bench at the five
-corners (schematic core):
+CI takes the trim's rows in the margin configuration, on the schematic core. Each code is a
+fresh operating point with gmin stepping, about 1.5 s on the schematic and 7 s on the extracted
+core, whose array is 274 separate fingers. ``make trim-extracted`` takes the same rows on the
+extracted core outside CI, from the crossings configuration, which holds a copy of them: the 128
+codes at the five corners (about 25 minutes with five jobs) and the search over 30 samples at
+tt (about 12 minutes with five jobs). The figures below are from its run on commit 66623e4, with
+XMK and XMST drawn, and every row was met:
 
 .. list-table::
    :header-rows: 1
@@ -803,17 +798,17 @@ corners (schematic core):
      - 36.9
      - 27.9
    * - Worst DNL (steps)
-     - -0.071
-     - -0.063
-     - -0.089
-     - -0.068
-     - -0.080
+     - -0.076
+     - -0.069
+     - -0.094
+     - -0.072
+     - -0.087
    * - Reach up and down (mV)
-     - 1.99, 2.02
-     - 1.97, 2.00
+     - 1.98, 2.01
+     - 1.96, 1.99
      - 2.08, 2.11
      - 2.33, 2.36
-     - 1.76, 1.79
+     - 1.76, 1.78
    * - Step at -40 C against 27 C (%)
      - -8.3
      - -9.4
@@ -823,35 +818,31 @@ corners (schematic core):
    * - Step at 125 C against 27 C (%)
      - +0.5
      - +2.2
-     - -1.6
+     - -1.5
      - +0.2
      - +0.4
    * - Offset at code 0 (uV)
-     - -7.3
-     - -7.2
-     - -7.2
-     - -9.4
-     - -5.2
+     - -2.3
+     - -2.7
+     - -1.3
+     - -2.4
+     - -1.5
 
-At code 0 the trim shifts the offset by about a quarter of a step. The offset bench at tt
-without mismatch reads +3.5 uV on the channel before the trim (``signoff sim`` of the offset
-bench on commit 3a966a4, schematic) and -3.8 uV with the trim at code 0, and range 1's output
-at 2 mV moves by -7.1 uV referred to the input (gain_range1 bench, same runs). The difference
-is the E and X nodes' small voltage difference acting on the units' drains.
-
-``signoff run`` of the margin configuration (commit 4e9e97f, in the project's tree, beside a CI
-run) ended in SIGNOFF PASS in 21 minutes: its eleven rows were met, the pair margins among them,
-and the planted fault trim_weights_swapped, bits 4 and 5 swapped in the schematic and the
-layout, was caught by trim_dnl at -32.0 steps at every corner.
+The schematic core gives the same steps to 0.1 uV and a DNL within 0.02 steps at every corner
+(``signoff sim`` of the margin configuration before XMK). Before XMK the offset at code 0 was
+-5.2 to -9.4 uV, about a quarter of a step, because the common current of the 64 units a side
+held E 1 mV under X (see Model's 1 mV term on the extracted core). With XMK it is -1.3 to -2.7
+uV on the extracted core, and -0.5 uV at tt on the schematic core (trimstep bench of the main
+job of 51272ed).
 
 The trim bench searches the code at 27 C in range 1 for each of 30 mismatch samples at tt
 (bisection, then the nearer of the two codes that bracket zero) and reads the residual at 27,
 -40 and 125 C in both ranges, with the untrimmed offset beside it.
 
-Over the 30 samples of that bench (``signoff sim`` in the margin configuration, schematic core)
-the untrimmed offset in range 1 at 27 C has a mean of -2.9 uV and a sigma of 349 uV, and it
-moves little with temperature (sigma 352 uV at -40 C and 343 uV at 125 C). The searched codes
-run from -22 to 23. The rows take, at each temperature, the range further from zero:
+On the extracted core the untrimmed offset in range 1 at 27 C has a sigma of 372 uV over the 30
+samples, and it moves little with temperature (373 uV at -40 C and 370 uV at 125 C). The
+searched codes run from -30 to 18. The rows take, at each temperature, the range further from
+zero:
 
 .. list-table::
    :header-rows: 1
@@ -863,24 +854,28 @@ run from -22 to 23. The rows take, at each temperature, the range further from z
      - Mean - 3 sigma to mean + 3 sigma (uV)
    * - trimmed_offset, 27 C
      - 100
-     - 0.4
-     - 12.3
-     - -36.4 to 37.2
+     - 0.8
+     - 11.4
+     - -33.5 to 35.0
    * - trimmed_offset_cold, -40 C
      - 250
-     - 2.7
-     - 39.0
-     - -114.4 to 119.8
+     - 14.5
+     - 37.1
+     - -96.7 to 125.8
    * - trimmed_offset_hot, 125 C
      - 250
-     - -3.7
-     - 26.3
-     - -82.5 to 75.1
+     - -3.1
+     - 16.1
+     - -51.4 to 45.1
 
-At 27 C the residual is the quantisation of a 31 uV step, so its sigma (11.1 uV in either
-range) is close to a uniform spread of one step. The cold residual is larger than the hot one
-because the step is 8 % smaller at -40 C, so the trim corrects about 8 % less of each sample's
-offset there.
+The extracted core splits the array into single fingers, so its mismatch draws differ from the
+schematic's and the two runs are different samples (sigma 349 uV untrimmed on the schematic
+core). At 27 C the residual is the quantisation of a 31 uV step, so its sigma is close to a
+uniform spread of one step. The cold residual is larger than the hot one because the step is
+8 % smaller at -40 C, so the trim corrects about 8 % less of each sample's offset there.
+
+The planted fault trim_weights_swapped, bits 4 and 5 swapped in the schematic and the layout,
+is caught by trim_dnl at -32.0 steps at every corner in the margin configuration.
 
 Wake-up with the trim
 ~~~~~~~~~~~~~~~~~~~~~
