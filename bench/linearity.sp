@@ -23,7 +23,9 @@ BIN vin 0 V=v(rsp)-v(rsn)
 .control
 set wr_singlescale
 set wr_vecnames
-dc vloadset 1m 100m 1m
+* From full scale down. At ss_cold a fresh solve at 1 mV can land on a second DC state with the
+* loop device off, which the wake-up from EN at 1 mV never reaches.
+dc vloadset 100m 1m -1m
 wrdata linearity.txt v(vin) v(vout)
 meas dc vrail_pin1 find v(vrail) at=1m
 meas dc vrail_pin100 find v(vrail) at=100m

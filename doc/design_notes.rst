@@ -1347,6 +1347,21 @@ Print step taken as the largest step
    settling times moved by at most 6 ns (16.379 against 16.373 us and 22.167 against 22.169 us,
    rangestep deck at 0.2 mV, tt). The load step deck has 100 ns edges and now runs at 10 ns.
 
+Second DC state at 1 mV at ss_cold
+   The CI run of 66623e4 failed linearity (0.958 %FS) and model_term_1mv (99.8 % of reading)
+   at ss_cold. Both decks began with a fresh solve at 1 mV, which fell through gmin and source
+   stepping into ngspice's transient fallback and landed on a DC state with the loop device off:
+   VOUT 2.8 uV, SENSE at the rail, AMP 2.49 V, E and X 0.64 mV apart, with the bias, RUN and the
+   trim code as in normal operation. From 2 mV up the same sweep was live again. Before XMST the
+   fallback had landed on the live state. The wake-up from EN at 1 mV at ss_cold reaches
+   20.0 mV in the same CI run (wakeup_overshoot deck), so the state is not reached from a
+   powered-down channel. The linearity deck and the model's channel deck now sweep from full
+   scale down, as the model's core deck already did, and at ss_cold they read 0.00056 %FS and
+   19.959 mV at 1 mV (decks by hand on the extraction of 66623e4). A rail ramp with EN tied to
+   the rail at 1 mV at ss_cold ends live as well, at 20.01 mV after a 1 us and after a 100 us
+   ramp (startup deck by hand, same extraction). Which ramps, loads and corners can still end on
+   the second state is not settled, so the item stays on the pending list.
+
 Model's 1 mV term on the extracted core
    With the trim drawn, model_term_1mv read 0.029 % of reading at tt and 0.063 % at fs_hot
    against 0.02 % on the extracted core (``signoff sim`` of the model bench), where it read at

@@ -3,7 +3,7 @@
 .include ../fixture.spice
 .include ../start.spice
 
-.param vs=1m rng=0
+.param vs=50m rng=0
 
 * SOURCES
 VRAILSET railset 0 {vdd}
@@ -24,10 +24,12 @@ XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
 .control
 * ONE SWEEP
-* The shunt voltage inside, in 1 mV steps, and the rail outside, in 0.1 V steps, so that every
-* point starts from its neighbour. Separate operating points solve each afresh, and at ss_cold the
-* one at 50 mV fell through gmin and source stepping to the transient fallback.
-dc vloadset 1m 50m 1m vrailset 3.0 3.6 0.1
+* The shunt voltage inside, from 50 down to 1 mV in 1 mV steps, and the rail outside, in 0.1 V
+* steps, so that every point starts from its neighbour. Separate operating points solve each
+* afresh, and at ss_cold the one at 50 mV fell through gmin and source stepping to the transient
+* fallback. A fresh solve at 1 mV can land at ss_cold on a second DC state with the loop device
+* off, so the sweep starts from 50 mV.
+dc vloadset 50m 1m -1m vrailset 3.0 3.6 0.1
 let points = 50
 let at_vdd = points * floor((vdd - 3.0) / 0.1 + 0.5)
 let at_high = points * 6
@@ -39,23 +41,23 @@ if abs(rail_set[at_vdd] - vdd) gt 1m
   quit 1
 end
 
-let vout_1m = v(vout)[at_vdd]
-let vsense_1m = vsense[at_vdd]
-let vrail_1m = v(vrail)[at_vdd]
+let vout_1m = v(vout)[at_vdd + top]
+let vsense_1m = vsense[at_vdd + top]
+let vrail_1m = v(vrail)[at_vdd + top]
 print vout_1m vsense_1m vrail_1m
 
-let vout_50m = v(vout)[at_vdd + top]
-let vsense_50m = vsense[at_vdd + top]
-let vrail_50m = v(vrail)[at_vdd + top]
+let vout_50m = v(vout)[at_vdd]
+let vsense_50m = vsense[at_vdd]
+let vrail_50m = v(vrail)[at_vdd]
 print vout_50m vsense_50m vrail_50m
 
 * RAIL SPAN
-let vout_rail_low = v(vout)[top]
-let vrail_low = v(vrail)[top]
+let vout_rail_low = v(vout)[0]
+let vrail_low = v(vrail)[0]
 print vout_rail_low vrail_low
 
-let vout_rail_high = v(vout)[at_high + top]
-let vrail_high = v(vrail)[at_high + top]
+let vout_rail_high = v(vout)[at_high]
+let vrail_high = v(vrail)[at_high]
 print vout_rail_high vrail_high
 .endc
 .end
