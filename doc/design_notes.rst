@@ -1328,7 +1328,15 @@ Channel's DC points at ss_cold
    1 mV steps inside and the rail from 3.0 to 3.6 V in 0.1 V steps outside, so only its first
    point is solved afresh and every other point starts from its neighbour. At tt it prints the
    same ten figures to the last digit as the separate points did. It stops with an error if the
-   corner's rail is not one of its points.
+   corner's rail is not one of its points. In the CI run of 249ae70, with the rail rising from
+   3.0 V, the deck read model_term_1mv at 0.224 % and model_term_rail at 11.6 dB at fs_hot. Its
+   fresh first point at 50 mV and 3.0 V had landed 2.5 uV (input-referred) off the state that an
+   operating point finds there, and the sweep kept that state along the whole 3.0 V segment,
+   while the 3.6 V segment agreed with the operating point. The rail now falls from 3.6 V. On
+   the netlists of that CI run the deck then gives 0.0033, 0.0030, 0.0002, 0.0163 and 0.0067 %
+   of reading and at most 0.075 dB at tt, ss_cold, ff_hot, fs_hot and sf_cold (channel deck by
+   hand, with the CI run's model parameters and other channel decks). Why a fresh solve can land
+   on either state is not settled, and it is on the pending list with the state at 1 mV below.
 
 Quasi-static start at sf_cold
    In the same CI run the railstart bench at sf_cold was stopped after 30 minutes, in one point
@@ -1404,26 +1412,23 @@ Model's 1 mV term on the extracted core
 Model's fault at ss_cold
    In the CI run of 5316669 the model fault rb_at_rc_size was not caught, because its core_dc
    sweep lost the loop at 0.1 mV at ss_cold and gave no value there, and model_bandwidth held at
-   the other corners. With XMK at its first size in the core the same sweep finishes at ss_cold and the model's
-   bandwidth with the fault is 224 kHz against the row's 300 kHz (model_bench.py by hand on the
-   extracted core with the fault's RB segments).
+   the other corners. With XMK and XMST in the core the same sweep finishes at ss_cold, and the
+   model's bandwidth with the fault is 224 kHz against the row's 300 kHz (model_bench.py by hand
+   on the extracted core of 66623e4 with the fault's RB segments).
 
 Continuous integration
 ----------------------
 
 With the trim in the drawn core the extracted channel runs slower: ks_core's extraction holds
-748 devices and 1,037 capacitors against 441 and 462 before, because every unit finger of the
-trim is its own device. Every row bench of both ranges at tt took 30 minutes of wall time in one
-``signoff sim`` call with four jobs (90 minutes of CPU), and the wake-up overshoot bench alone
-took about 19 minutes of CPU at tt. A whole ``.ci/run`` of commit 365e201 was started on a clean
-clone. After 73 minutes it was still in the channel's range change bench, with the channel's
-faults, the margin configuration (21 minutes on its own) and the drawn core still to come, so
-the whole run will take well over the 30 minutes that CI aims at and may pass CI's 120 minute
-limit, and its model bench already showed model_term_1mv at
-0.018 to 0.050 % of reading over the five corners and model_term_rail's sign mismatch at tt (the
-latter is mended in the next commit). The CI time of the trim is therefore not known yet, and
-no whole run has passed.
+756 devices and about 1,040 capacitors against 441 and 462 before the trim, because every unit
+finger of the trim is its own device. The first whole ``.ci/run`` with the trim (commit 5316669)
+failed after 4,649 s. Two benches were stopped at signoff's 30 minute limit (railstart at
+sf_cold and wakeup_overshoot at ss_cold), model_term_rail read 17.5 dB at ss_cold, model_term_1mv
+was missed at four corners, and the model's fault was not caught (see Design failures). The
+long transients now run with a 20 ns step ceiling, the quasi-static start with a 1 pS shunt and
+the model's channel deck as one sweep.
 
+XXXX
 
 The CI time is measured on a clean clone by ``.ci/run``, which builds the gm/ID tables and the
 layout, runs the project's tests and the own rules check, and then ``signoff run`` on the

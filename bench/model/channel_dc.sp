@@ -24,15 +24,15 @@ XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
 .control
 * ONE SWEEP
-* The shunt voltage inside, from 50 down to 1 mV in 1 mV steps, and the rail outside, in 0.1 V
-* steps, so that every point starts from its neighbour. Separate operating points solve each
-* afresh, and at ss_cold the one at 50 mV fell through gmin and source stepping to the transient
-* fallback. A fresh solve at 1 mV can land at ss_cold on a second DC state with the loop device
-* off, so the sweep starts from 50 mV.
-dc vloadset 50m 1m -1m vrailset 3.0 3.6 0.1
+* The shunt voltage inside, from 50 down to 1 mV in 1 mV steps, and the rail outside, from 3.6
+* down to 3.0 V in 0.1 V steps, so that only the first point is solved afresh. At ss_cold separate
+* operating points fell into the transient fallback, and a fresh solve at 1 mV there can land on
+* a second state with the loop device off. With the rail rising from 3.0 V the fresh first point
+* at fs_hot landed 2.5 uV (input-referred) off the state that an operating point finds there.
+dc vloadset 50m 1m -1m vrailset 3.6 3.0 -0.1
 let points = 50
-let at_vdd = points * floor((vdd - 3.0) / 0.1 + 0.5)
-let at_high = points * 6
+let at_vdd = points * floor((3.6 - vdd) / 0.1 + 0.5)
+let at_low = points * 6
 let top = points - 1
 let vsense = v(rsp) - v(rsn)
 let rail_set = v(railset)
@@ -52,12 +52,12 @@ let vrail_50m = v(vrail)[at_vdd]
 print vout_50m vsense_50m vrail_50m
 
 * RAIL SPAN
-let vout_rail_low = v(vout)[0]
-let vrail_low = v(vrail)[0]
+let vout_rail_low = v(vout)[at_low]
+let vrail_low = v(vrail)[at_low]
 print vout_rail_low vrail_low
 
-let vout_rail_high = v(vout)[at_high]
-let vrail_high = v(vrail)[at_high]
+let vout_rail_high = v(vout)[0]
+let vrail_high = v(vrail)[0]
 print vout_rail_high vrail_high
 .endc
 .end
