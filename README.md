@@ -15,7 +15,9 @@ sense switch that carries none takes the amplifier's inverting input from the re
 contact. The error amplifier is an NMOS pair with a PMOS mirror and a cascoded tail, followed by
 a Miller-compensated PMOS common-source stage whose 2.4 pF loses a 1.2 pF section in range 1.
 A seven-bit trim, set once at production test, steers binary-weighted unit currents between
-the mirror's two nodes and moves the input offset in steps of about 31 uV.
+the mirror's two nodes and moves the input offset in steps of about 31 uV. Four times the units'
+common current is drawn from AMP, so the gain stage keeps its current ratio to the mirror, and
+the trim's reference settles before the loop is released.
 
 ```
   rail ──┬──────── shunt ─────────┬── load
@@ -96,6 +98,8 @@ it, so both share R2's centroid. The range switches sit under the row, and the R
 every input unit's top contact with cut arrays. The trim's 256 unit fingers (1 um by 4 um) lie
 above the mirror in eight rows, each the mirror image of the row opposite it, so the larger bits
 and the reference diode share one centroid, and its rhigh segments lie in an n-well at VRAIL.
+XMK, which returns the units' common current to AMP, sits at the top right beside the trim's
+reference.
 tools/wiring.py computes the wiring from the RSP pin to each sense tap from the GDS. ks_bias,
 ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics.
 
@@ -110,97 +114,96 @@ ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics
 
 ## Results
 
-The tables are spec/table.md of the CI run of commit 9bb974d on a clean clone (`make test`,
-CI time 1161 s). In the channel's configuration ks_core is simulated from its Magic extraction
-and ks_bias, ks_lshift and ks_vgood from their schematics. signoff marks such rows "on the
-schematic", because those cells have no layout. The rows give the worst of tt, ss_cold (3.0 V,
--40 C), ff_hot (3.6 V, 125 C), fs_hot (3.0 V, 125 C) and sf_cold (3.6 V, -40 C, VDDL 1.08 V),
-except that the rows over mismatch are 30 samples at tt, the active currents are at tt and the
+The first table is spec/table.md of the CI run of commit 249ae70 on a clean clone (`make test`).
+In the channel's configuration ks_core is simulated from its Magic extraction and ks_bias,
+ks_lshift and ks_vgood from their schematics. signoff marks such rows "on the schematic",
+because those cells have no layout. The rows give the worst of tt, ss_cold (3.0 V, -40 C),
+ff_hot (3.6 V, 125 C), fs_hot (3.0 V, 125 C) and sf_cold (3.6 V, -40 C, VDDL 1.08 V), except
+that the rows over mismatch are 30 samples at tt, the active currents are at tt and the
 powered-down currents at ff_hot. The first column, added by tools/range_table.py, names the
-range that each row is taken in. The run ended in SIGNOFF OPEN: every row is met but
-range_settle, which is on the pending list with three recorded attempts, and the three planted
-faults were caught (the start-up fault by supply_off, the model's fault by model_bandwidth and
-the range switch fault by gain_range1).
+range that each row is taken in.
+
+That run's channel configuration failed three rows. range_settle is missed and on the pending
+list with three recorded attempts. model_term_1mv (0.224 %) and model_term_rail (11.6 dB) failed
+at fs_hot only because the model's channel deck began its sweep on a second DC state. With the
+deck's rail now falling from 3.6 V, the netlists and model parameters of that run give 0.0033,
+0.0030, 0.0002, 0.0163 and 0.0067 % of reading and at most 0.075 dB at tt, ss_cold, ff_hot,
+fs_hot and sf_cold (channel deck by hand, design notes, Channel's DC points at ss_cold). The run
+was stopped in the channel's faults, so the other configurations' figures below come from the
+runs named with them.
 
 | Range | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| 0 | channel output error at 10, 50, 90 mV, typical | at most 1 | 0.0029442 | %FS | tt | 0.0029442 | 0.0029442 | met on the schematic |
-| 0 | channel output error at 10, 50, 90 mV, every corner | at most 1 | 0.012642 | %FS | sf_cold | 0.0014303 | 0.012642 | met on the schematic |
-| 0 | gain, slope from 10 to 90 mV, at both ends of the rail | at least 19.8, at most 20.2 | 19.996 | V/V | sf_cold vdd=3.6 | 19.996 | 20 | met on the schematic |
-| 0 | nonlinearity from 1 to 100 mV, no mismatch | at most 0.1 | 0.0053997 | %FS | sf_cold | 0.00052937 | 0.0053997 | met on the schematic |
-| 0 | untrimmed input offset, mean and 3 sigma | at least -2, at most 2 | 1.3232 | mV | tt, 3sigma of 30 samples | -1.1027 | 1.3232 | met on the schematic |
-| 0 | DC rejection of the rail, 3.0 to 3.6 V, at 50 mV | at least 70 | 129.07 | dB | sf_cold | 129.07 | 139.83 | met on the schematic |
-| 0 | -3 dB bandwidth at 50 mV into 2 pF | at least 300 | 556.13 | kHz | ss_cold | 556.13 | 675.01 | met on the schematic |
-| 0 | wake-up from EN to 0.5% of final at 50 mV | at most 10 | 2.9242 | us | sf_cold | 1.8423 | 2.9242 | met on the schematic |
-| 0 | rail current at 100 mV, signal current included | at most 80 | 57.982 | uA | tt | 57.982 | 57.982 | met on the schematic |
-| 0 | rail current powered down, fast corner at 125 C | at most 200 | 3.49 | nA | ff_hot | 3.49 | 3.49 | met on the schematic |
-| 0 | loop phase margin, worst of 1, 50 and 100 mV | at least 45 | 86.683 | deg | ff_hot | 86.683 | 91.056 | met on the schematic |
-| 0 | bias start-up from EN and from a rail ramp | at most 5 | 0.94549 | us | fs_hot | 0.72276 | 0.94549 | met on the schematic |
-| 0 | model against transistors at 50 mV | at most 0.2 | 0.00076631 | %FS | ff_hot | 1.903e-05 | 0.00076631 | met on the schematic |
-| 0 | input noise, 10 Hz to 100 kHz, from .noise | at most 30 | 7.8426 | uVrms | fs_hot | 6.2155 | 7.8426 | met on the schematic (stretch) |
-| 0 | rail rejection at 100 kHz, at 50 mV | at least 40 | 48.71 | dB | ss_cold | 48.71 | 50.443 | met on the schematic (stretch) |
-| 0 | gain, slope from 10 to 90 mV, mean and 3 sigma over mismatch | at least 19.8, at most 20.2 | 19.907 | V/V | tt, 3sigma of 30 samples | 19.907 | 20.092 | met on the schematic |
-| 0 | rail at which the bias unit reaches 90 % of its current at the corner's rail, EN tied to the rail | at most 2.5 | 1.7604 | V | fs_hot | 1.4117 | 1.7604 | met on the schematic |
+| 0 | channel output error at 10, 50, 90 mV, typical | at most 1 | 0.0026358 | %FS | tt | 0.0026358 | 0.0026358 | met on the schematic |
+| 0 | channel output error at 10, 50, 90 mV, every corner | at most 1 | 0.012892 | %FS | sf_cold | 0.0015372 | 0.012892 | met on the schematic |
+| 0 | gain, slope from 10 to 90 mV, at both ends of the rail | at least 19.8, at most 20.2 | 19.996 | V/V | ss_cold vdd=3.6 | 19.996 | 20 | met on the schematic |
+| 0 | nonlinearity from 1 to 100 mV, no mismatch | at most 0.1 | 0.005316 | %FS | sf_cold | 0.00055794 | 0.005316 | met on the schematic |
+| 0 | untrimmed input offset, mean and 3 sigma | at least -2, at most 2 | 1.2475 | mV | tt, 3sigma of 30 samples | -0.98357 | 1.2475 | met on the schematic |
+| 0 | DC rejection of the rail, 3.0 to 3.6 V, at 50 mV | at least 70 | 122.11 | dB | ff_hot | 122.11 | 137.78 | met on the schematic |
+| 0 | -3 dB bandwidth at 50 mV into 2 pF | at least 300 | 556.26 | kHz | ss_cold | 556.26 | 675.64 | met on the schematic |
+| 0 | wake-up from EN to 0.5% of final at 50 mV | at most 10 | 2.9231 | us | sf_cold | 1.79 | 2.9231 | met on the schematic |
+| 0 | rail current at 100 mV, signal current included | at most 80 | 59.891 | uA | tt | 59.891 | 59.891 | met on the schematic |
+| 0 | rail current powered down, fast corner at 125 C | at most 200 | 15.991 | nA | ff_hot | 15.991 | 15.991 | met on the schematic |
+| 0 | loop phase margin, worst of 1, 50 and 100 mV | at least 45 | 86.387 | deg | ff_hot | 86.387 | 91.028 | met on the schematic |
+| 0 | bias start-up from EN and from a rail ramp | at most 5 | 1.0506 | us | sf_cold | 0.80138 | 1.0506 | met on the schematic |
+| 0 | model against transistors at 50 mV | at most 0.2 | 0.0025708 | %FS | fs_hot | 2.1e-05 | 0.0025708 | met on the schematic |
+| 0 | input noise, 10 Hz to 100 kHz, from .noise | at most 30 | 7.9056 | uVrms | fs_hot | 6.2772 | 7.9056 | met on the schematic (stretch) |
+| 0 | rail rejection at 100 kHz, at 50 mV | at least 40 | 47.966 | dB | ss_cold | 47.966 | 49.666 | met on the schematic (stretch) |
+| 0 | gain, slope from 10 to 90 mV, mean and 3 sigma over mismatch | at least 19.8, at most 20.2 | 19.858 | V/V | tt, 3sigma of 30 samples | 19.858 | 20.112 | met on the schematic |
+| 0 | rail at which the bias unit reaches 90 % of its current at the corner's rail, EN tied to the rail | at most 2.5 | 1.7604 | V | fs_hot | 1.4118 | 1.7604 | met on the schematic |
 | 0 | bias unit current at the corner's rail after the quasi-static ramp | at least 1.25 | 1.9082 | uA | ss_cold | 1.9082 | 3.737 | met on the schematic |
-| 0 | VOUT beyond its final value after a 10 to 90 mV load step and back, share of the step | at most 10 | 7.5594e-08 | % | sf_cold | 4.2126e-08 | 7.5594e-08 | met on the schematic |
-| 0 and 1 | VOUT beyond its final value after EN, at 1, 10, 50 mV in range 0 and 0.2, 2 mV in range 1 | at most 5 | 0.001915 | %FS | sf_cold | 5e-07 | 0.001915 | met on the schematic |
-| 1 | range 1 gain, slope from 2 to 18 mV, at both ends of the rail | at least 99, at most 101 | 99.977 | V/V | fs_hot vdd=3.6 | 99.977 | 99.995 | met on the schematic |
-| 1 | range 1 gain, slope from 2 to 18 mV, mean and 3 sigma over mismatch | at least 99, at most 101 | 100.27 | V/V | tt, 3sigma of 30 samples | 99.758 | 100.27 | met on the schematic |
-| 1 | range 1 nonlinearity from 0.2 to 20 mV, no mismatch | at most 0.1 | 0.0053275 | %FS | ff_hot | 0.00085024 | 0.0053275 | met on the schematic |
-| 1 | range 1 -3 dB bandwidth at 10 mV into 2 pF | at least 300 | 452.11 | kHz | ss_cold rng=1 vs=0.01 | 452.11 | 515.32 | met on the schematic |
-| 1 | range 1 loop phase margin, worst of 0.2, 10 and 20 mV | at least 45 | 77.991 | deg | ff_hot | 77.991 | 80.933 | met on the schematic |
-| 1 | range 1 wake-up from EN to 0.5% of final at 10 mV | at most 10 | 3.7196 | us | ss_cold rng=1 vs=0.01 | 2.552 | 3.7196 | met on the schematic |
-| 0 and 1 | settling to 0.5% of final after a RANGE edge from range 0 to range 1 and back, worst of 0.2, 2, 15 mV | at most 20 | 23.38 | us | fs_hot vs=0.0002 | 1.609 | 23.38 | missed on the schematic |
-| 0 and 1 | from VDDL falling to 0 in range 1 at 10 mV to VOUT within 0.5% of its range 0 value | at most 10 | 2.3521 | us | ss_cold | 2.0105 | 2.3521 | met on the schematic |
-| 1 | range 1 rail current at 20 mV, signal current included | at most 80 | 57.986 | uA | tt | 57.986 | 57.986 | met on the schematic |
-| 1 | rail current powered down with VDDL on and range 1 selected, fast corner at 125 C | at most 200 | 3.49 | nA | ff_hot | 3.49 | 3.49 | met on the schematic |
-| 0 | range 0 wiring from the RSP pin through R1A to its sense tap, drawn core | at most 5 | 0.3345 | Ohm | tt | 0.3345 | 0.3345 | met |
+| 0 | VOUT beyond its final value after a 10 to 90 mV load step and back, share of the step | at most 10 | 9.7431e-05 | % | ff_hot | 5.8394e-08 | 9.7431e-05 | met on the schematic |
+| 0 and 1 | VOUT beyond its final value after EN, at 1, 10, 50 mV in range 0 and 0.2, 2 mV in range 1 | at most 5 | 0.00221 | %FS | fs_hot | 1e-06 | 0.00221 | met on the schematic |
+| 1 | range 1 gain, slope from 2 to 18 mV, at both ends of the rail | at least 99, at most 101 | 99.975 | V/V | fs_hot vdd=3.6 | 99.975 | 99.994 | met on the schematic |
+| 1 | range 1 gain, slope from 2 to 18 mV, mean and 3 sigma over mismatch | at least 99, at most 101 | 99.699 | V/V | tt, 3sigma of 30 samples | 99.699 | 100.22 | met on the schematic |
+| 1 | range 1 nonlinearity from 0.2 to 20 mV, no mismatch | at most 0.1 | 0.0054294 | %FS | ff_hot | 0.0012062 | 0.0054294 | met on the schematic |
+| 1 | range 1 -3 dB bandwidth at 10 mV into 2 pF | at least 300 | 452.15 | kHz | ss_cold rng=1 vs=0.01 | 452.15 | 515.78 | met on the schematic |
+| 1 | range 1 loop phase margin, worst of 0.2, 10 and 20 mV | at least 45 | 77.775 | deg | ff_hot | 77.775 | 80.899 | met on the schematic |
+| 1 | range 1 wake-up from EN to 0.5% of final at 10 mV | at most 10 | 3.7448 | us | ss_cold rng=1 vs=0.01 | 2.4434 | 3.7448 | met on the schematic |
+| 0 and 1 | settling to 0.5% of final after a RANGE edge from range 0 to range 1 and back, worst of 0.2, 2, 15 mV | at most 20 | 23.432 | us | fs_hot vs=0.0002 | 1.5973 | 23.432 | missed on the schematic |
+| 0 and 1 | from VDDL falling to 0 in range 1 at 10 mV to VOUT within 0.5% of its range 0 value | at most 10 | 2.3498 | us | ss_cold | 2.0032 | 2.3498 | met on the schematic |
+| 1 | range 1 rail current at 20 mV, signal current included | at most 80 | 59.9 | uA | tt | 59.9 | 59.9 | met on the schematic |
+| 1 | rail current powered down with VDDL on, range 1 selected and every trim bit set, fast corner at 125 C | at most 200 | 15.991 | nA | ff_hot | 15.991 | 15.991 | met on the schematic |
+| 0 | range 0 wiring from the RSP pin through R1A to its sense tap, drawn core | at most 5 | 0.33452 | Ohm | tt | 0.33452 | 0.33452 | met |
 | 1 | range 1 wiring from the RSP pin through R1B to its sense tap, drawn core | at most 1 | 0.40871 | Ohm | tt | 0.40871 | 0.40871 | met |
-| 0 | model against transistors, output error at 1 mV in % of reading (0.03 to 0.36 % at the corners) | at most 0.02 | 0.0054931 | % of reading | fs_hot | 0.0017274 | 0.0054931 | met on the schematic |
-| 0 | model against transistors, output shift from a 3.0 to a 3.6 V rail at 50 mV | at most 3 | 1.9766 | dB | fs_hot | 0.0306 | 1.9766 | met on the schematic |
-| 0 | model against transistors, rail rejection at 100 kHz and 50 mV | at most 1 | 0.0048649 | dB | fs_hot | 0.0017447 | 0.0048649 | met on the schematic |
-| 0 | model against transistors, -3 dB bandwidth at 50 mV into the 2 pF ADC input | at most 10 | 5.4191 | % | sf_cold | 1.0619 | 5.4191 | met on the schematic |
-| 0 | model against transistors, input noise from 10 Hz to 100 kHz at 50 mV | at most 20 | 0.026298 | % | ss_cold | 0.010115 | 0.026298 | met on the schematic |
-| 0 | -3 dB bandwidth at 50 mV that the model predicts from the block decks | at least 300 | 585.48 | kHz | ss_cold | 585.48 | 682.93 | met on the schematic |
+| 0 | model against transistors, output error at 1 mV in % of reading (0.03 to 0.36 % at the corners) | at most 0.02 | 0.2243 | % of reading | fs_hot | 0.00016908 | 0.2243 | missed on the schematic |
+| 0 | model against transistors, output shift from a 3.0 to a 3.6 V rail at 50 mV | at most 3 | 11.611 | dB | fs_hot | 0.0021278 | 11.611 | missed on the schematic |
+| 0 | model against transistors, rail rejection at 100 kHz and 50 mV | at most 1 | 0.0023357 | dB | fs_hot | 0.0016235 | 0.0023357 | met on the schematic |
+| 0 | model against transistors, -3 dB bandwidth at 50 mV into the 2 pF ADC input | at most 10 | 5.4116 | % | ss_cold | 0.78898 | 5.4116 | met on the schematic |
+| 0 | model against transistors, input noise from 10 Hz to 100 kHz at 50 mV | at most 20 | 0.026286 | % | ss_cold | 0.010005 | 0.026286 | met on the schematic |
+| 0 | -3 dB bandwidth at 50 mV that the model predicts from the block decks | at least 300 | 586.36 | kHz | ss_cold | 586.36 | 682.74 | met on the schematic |
 
-The offset trim came after that run. Its rows run in the margin configuration on the schematic
-core, and these are their figures from ``signoff sim`` runs of the trimstep bench at the five
-corners and of the trim bench over 30 samples at tt, before any whole CI run of the trim:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| trim step referred to the input at 27 C | at least 24, at most 40 | 36.934 | uV | fs_hot | 27.915 | 36.934 | met on the schematic |
-| trim DNL at 27 C, worst code | at least -0.5 | -0.093311 | steps | ff_hot | -0.093311 | -0.068587 | met on the schematic |
-| trim reach from code 0 to code 63 at 27 C | at least 1.5 | 1.7599 | mV | sf_cold | 1.7599 | 2.3282 | met on the schematic |
-| trim reach from code 0 to code -64 at 27 C | at least 1.5 | 1.7853 | mV | sf_cold | 1.7853 | 2.3625 | met on the schematic |
-| trim step at -40 C against 27 C | at least -20, at most 20 | -9.4102 | % | ss_cold | -9.4102 | -6.8437 | met on the schematic |
-| trim step at 125 C against 27 C | at least -20, at most 20 | 2.194 | % | ss_cold | -1.5582 | 2.194 | met on the schematic |
-| trimmed input offset at 27 C, worse range, mean and 3 sigma | at least -100, at most 100 | 37.205 | uV | tt, 3sigma of 30 samples | -36.428 | 37.205 | met on the schematic |
-| trimmed input offset at -40 C, worse range, mean and 3 sigma | at least -250, at most 250 | 119.79 | uV | tt, 3sigma of 30 samples | -114.36 | 119.79 | met on the schematic |
-| trimmed input offset at 125 C, worse range, mean and 3 sigma | at least -250, at most 250 | -82.525 | uV | tt, 3sigma of 30 samples | -82.525 | 75.108 | met on the schematic |
-
-``signoff run`` of the margin configuration with these rows ended in SIGNOFF PASS, with the
-planted fault trim_weights_swapped caught by trim_dnl at -32.0 steps. With the trim in the drawn
-core, every row bench at tt (``signoff sim``, ks_core extracted) met
-its row but range_settle (22.2 us, pending) and model_term_1mv, which reads 0.029 % of reading
-against 0.02 % at tt and 0.063 % at fs_hot. That row fails, and the design notes give what is
-known of it. The wake-up rows still hold with less margin (4.67 us at 50 mV at tt, 2.35 us
-before).
-
-The margin configuration (ks_core as a schematic) ended in SIGNOFF PASS:
+The offset trim's rows run in CI in the margin configuration on the schematic core. On the
+extracted core, `make trim-extracted` on commit 66623e4 gave these rows (128 codes at the five
+corners, the search over 30 samples at tt), every one met:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VDS - VDSsat of M1, in thermal voltages | at least 6 | 7.2863 | UT | fs_hot | 7.2863 | 23.843 | met on the schematic |
-| VDS - VDSsat of M2, in thermal voltages | at least 6 | 7.287 | UT | fs_hot | 7.287 | 23.853 | met on the schematic |
+| trim step referred to the input at 27 C, mean over the 127 codes | at least 24, at most 40 | 36.924 | uV | fs_hot | 27.9 | 36.924 | met on the schematic |
+| trim DNL at 27 C, worst code, so the trim is monotonic | at least -0.5 | -0.094093 | steps | ff_hot | -0.094093 | -0.0686 | met on the schematic |
+| trim reach from code 0 to code 63 at 27 C | at least 1.5 | 1.759 | mV | sf_cold | 1.759 | 2.3275 | met on the schematic |
+| trim reach from code 0 to code -64 at 27 C | at least 1.5 | 1.7843 | mV | sf_cold | 1.7843 | 2.3618 | met on the schematic |
+| trim step at -40 C against its value at 27 C | at least -20, at most 20 | -9.419 | % | ss_cold | -9.419 | -6.8494 | met on the schematic |
+| trim step at 125 C against its value at 27 C | at least -20, at most 20 | 2.2128 | % | ss_cold | -1.5309 | 2.2128 | met on the schematic |
+| trimmed input offset at 27 C, worse of the two ranges, mean and 3 sigma | at least -100, at most 100 | 35.034 | uV | tt, 3sigma of 30 samples | -33.518 | 35.034 | met on the schematic |
+| trimmed input offset at -40 C, worse of the two ranges, mean and 3 sigma | at least -250, at most 250 | 125.81 | uV | tt, 3sigma of 30 samples | -96.738 | 125.81 | met on the schematic |
+| trimmed input offset at 125 C, worse of the two ranges, mean and 3 sigma | at least -250, at most 250 | -51.39 | uV | tt, 3sigma of 30 samples | -51.39 | 45.128 | met on the schematic |
 
-The analog configuration of ks_core ended in SIGNOFF PASS, with no DRC error in the kit's
-KLayout decks, an LVS match, the planted layout fault caught by LVS and this row on the
-extracted core:
+In the margin configuration (ks_core as a schematic) the op bench at the five corners gave these
+margins (`signoff sim` on the tree of 249ae70):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain, slope from 10 to 90 mV, at both ends of the rail, drawn core | at least 19.8, at most 20.2 | 19.997 | V/V | tt vdd=3.6 | 19.997 | 20 | met |
+| VDS - VDSsat of M1, in thermal voltages | at least 6 | 7.2367 | UT | fs_hot | 7.2367 | 23.788 | met on the schematic |
+| VDS - VDSsat of M2, in thermal voltages | at least 6 | 7.2331 | UT | fs_hot | 7.2331 | 23.788 | met on the schematic |
+
+The analog configuration of ks_core ended in SIGNOFF PASS (`signoff run` on the tree of
+66623e4, with XMK and XMST drawn), with no DRC error in the kit's KLayout decks, an LVS match,
+the planted layout fault caught by LVS and this row on the extracted core:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain, slope from 10 to 90 mV, at both ends of the rail, drawn core | at least 19.8, at most 20.2 | 19.996 | V/V | ss_cold vdd=3.6 | 19.996 | 20 | met |
 
 The range records, the wake-up sweep, the crossings, the 300-sample offset run, the EN
 thresholds and the long records on the model are recorded in the design notes, which say which
