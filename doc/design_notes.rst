@@ -1428,7 +1428,14 @@ was missed at four corners, and the model's fault was not caught (see Design fai
 long transients now run with a 20 ns step ceiling, the quasi-static start with a 1 pS shunt and
 the model's channel deck as one sweep.
 
-XXXX
+Two whole runs followed on clean clones with an empty HOME. The run of 66623e4 passed the
+tests (416) and took 1,962 s for the channel's rows and 1,033 s for its three faults, all
+caught, and then stopped on linearity and model_term_1mv at ss_cold (see Second DC state at
+1 mV at ss_cold). The run of 249ae70 took 1,831 s for the channel's rows and failed
+model_term_1mv and model_term_rail at fs_hot (see Channel's DC points at ss_cold); it was
+stopped in the channel's faults. Neither reached the margin configuration or ks_core. The
+channel's rows and faults alone thus take about 50 minutes with eight cores, far from the 20
+minutes that the clean transients work asks for, and the CI time stays on the pending list.
 
 The CI time is measured on a clean clone by ``.ci/run``, which builds the gm/ID tables and the
 layout, runs the project's tests and the own rules check, and then ``signoff run`` on the
