@@ -114,23 +114,15 @@ ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics
 
 ## Results
 
-The first table is spec/table.md of the CI run of commit 249ae70 on a clean clone (`make test`).
+The first table is spec/table.md of the CI run of commit bcdd345 on a clean clone (`make test`).
 In the channel's configuration ks_core is simulated from its Magic extraction and ks_bias,
 ks_lshift and ks_vgood from their schematics. signoff marks such rows "on the schematic",
 because those cells have no layout. The rows give the worst of tt, ss_cold (3.0 V, -40 C),
 ff_hot (3.6 V, 125 C), fs_hot (3.0 V, 125 C) and sf_cold (3.6 V, -40 C, VDDL 1.08 V), except
 that the rows over mismatch are 30 samples at tt, the active currents are at tt and the
 powered-down currents at ff_hot. The first column, added by tools/range_table.py, names the
-range that each row is taken in.
-
-That run's channel configuration failed three rows. range_settle is missed and on the pending
-list with three recorded attempts. model_term_1mv (0.224 %) and model_term_rail (11.6 dB) failed
-at fs_hot only because the model's channel deck began its sweep on a second DC state. With the
-deck's rail now falling from 3.6 V, the netlists and model parameters of that run give 0.0033,
-0.0030, 0.0002, 0.0163 and 0.0067 % of reading and at most 0.075 dB at tt, ss_cold, ff_hot,
-fs_hot and sf_cold (channel deck by hand, design notes, Channel's DC points at ss_cold). The run
-was stopped in the channel's faults, so the other configurations' figures below come from the
-runs named with them.
+range that each row is taken in. The channel's rows ended OPEN: every row is met but
+range_settle, which is on the pending list with three recorded attempts.
 
 | Range | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -146,7 +138,7 @@ runs named with them.
 | 0 | rail current powered down, fast corner at 125 C | at most 200 | 15.991 | nA | ff_hot | 15.991 | 15.991 | met on the schematic |
 | 0 | loop phase margin, worst of 1, 50 and 100 mV | at least 45 | 86.387 | deg | ff_hot | 86.387 | 91.028 | met on the schematic |
 | 0 | bias start-up from EN and from a rail ramp | at most 5 | 1.0506 | us | sf_cold | 0.80138 | 1.0506 | met on the schematic |
-| 0 | model against transistors at 50 mV | at most 0.2 | 0.0025708 | %FS | fs_hot | 2.1e-05 | 0.0025708 | met on the schematic |
+| 0 | model against transistors at 50 mV | at most 0.2 | 0.00075137 | %FS | ff_hot | 2.1043e-05 | 0.00075137 | met on the schematic |
 | 0 | input noise, 10 Hz to 100 kHz, from .noise | at most 30 | 7.9056 | uVrms | fs_hot | 6.2772 | 7.9056 | met on the schematic (stretch) |
 | 0 | rail rejection at 100 kHz, at 50 mV | at least 40 | 47.966 | dB | ss_cold | 47.966 | 49.666 | met on the schematic (stretch) |
 | 0 | gain, slope from 10 to 90 mV, mean and 3 sigma over mismatch | at least 19.8, at most 20.2 | 19.858 | V/V | tt, 3sigma of 30 samples | 19.858 | 20.112 | met on the schematic |
@@ -166,8 +158,8 @@ runs named with them.
 | 1 | rail current powered down with VDDL on, range 1 selected and every trim bit set, fast corner at 125 C | at most 200 | 15.991 | nA | ff_hot | 15.991 | 15.991 | met on the schematic |
 | 0 | range 0 wiring from the RSP pin through R1A to its sense tap, drawn core | at most 5 | 0.33452 | Ohm | tt | 0.33452 | 0.33452 | met |
 | 1 | range 1 wiring from the RSP pin through R1B to its sense tap, drawn core | at most 1 | 0.40871 | Ohm | tt | 0.40871 | 0.40871 | met |
-| 0 | model against transistors, output error at 1 mV in % of reading (0.03 to 0.36 % at the corners) | at most 0.02 | 0.2243 | % of reading | fs_hot | 0.00016908 | 0.2243 | missed on the schematic |
-| 0 | model against transistors, output shift from a 3.0 to a 3.6 V rail at 50 mV | at most 3 | 11.611 | dB | fs_hot | 0.0021278 | 11.611 | missed on the schematic |
+| 0 | model against transistors, output error at 1 mV in % of reading (0.03 to 0.36 % at the corners) | at most 0.02 | 0.016352 | % of reading | fs_hot | 0.00017164 | 0.016352 | met on the schematic |
+| 0 | model against transistors, output shift from a 3.0 to a 3.6 V rail at 50 mV | at most 3 | 0.0088062 | dB | sf_cold | 0.0016677 | 0.0088062 | met on the schematic |
 | 0 | model against transistors, rail rejection at 100 kHz and 50 mV | at most 1 | 0.0023357 | dB | fs_hot | 0.0016235 | 0.0023357 | met on the schematic |
 | 0 | model against transistors, -3 dB bandwidth at 50 mV into the 2 pF ADC input | at most 10 | 5.4116 | % | ss_cold | 0.78898 | 5.4116 | met on the schematic |
 | 0 | model against transistors, input noise from 10 Hz to 100 kHz at 50 mV | at most 20 | 0.026286 | % | ss_cold | 0.010005 | 0.026286 | met on the schematic |
