@@ -1433,9 +1433,12 @@ tests (416) and took 1,962 s for the channel's rows and 1,033 s for its three fa
 caught, and then stopped on linearity and model_term_1mv at ss_cold (see Second DC state at
 1 mV at ss_cold). The run of 249ae70 took 1,831 s for the channel's rows and failed
 model_term_1mv and model_term_rail at fs_hot (see Channel's DC points at ss_cold); it was
-stopped in the channel's faults. Neither reached the margin configuration or ks_core. The
-channel's rows and faults alone thus take about 50 minutes with eight cores, far from the 20
-minutes that the clean transients work asks for, and the CI time stays on the pending list.
+stopped in the channel's faults. Neither reached the margin configuration or ks_core. The run
+of bcdd345, with the channel deck's rail falling from 3.6 V, passed the tests (416) and took
+2,147 s for the channel's rows, which ended OPEN with only range_settle missed, and 1,023 s for
+its three faults, all caught. The channel's rows and faults alone thus take about 50 minutes
+with eight cores, far from the 20 minutes that the clean transients work asks for, and the CI
+time stays on the pending list.
 
 The CI time is measured on a clean clone by ``.ci/run``, which builds the gm/ID tables and the
 layout, runs the project's tests and the own rules check, and then ``signoff run`` on the
