@@ -1370,6 +1370,18 @@ Second DC state at 1 mV at ss_cold
    ramp (startup deck by hand, same extraction). Which ramps, loads and corners can still end on
    the second state is not settled, so the item stays on the pending list.
 
+Failed first solve in one trim sample (open)
+   In the CI run of bcdd345 the margin configuration's trim bench gave no value for sample 7 of
+   30 at tt (schematic core with XMK and XMST). Its first solve at 27 C fell through gmin and
+   source stepping and the transient fallback, with the trim reference's rhigh node r05 named,
+   and the deck's retry then solved it and printed every figure (trimmed offset -4.5 uV in
+   range 1). signoff voids a run whose log holds an ngspice error, and the failed solve left two
+   (the aborted sweep and the length of the missing VOUT vector), so trimmed_offset,
+   trimmed_offset_cold and trimmed_offset_hot failed as errors and the configuration ended in
+   SIGNOFF FAIL. The retry must test for the missing vector without an error, or the first
+   solve must start from a state that converges. This is not fixed yet and is on the pending
+   list.
+
 Model's 1 mV term on the extracted core
    With the trim drawn, model_term_1mv read 0.029 % of reading at tt and 0.063 % at fs_hot
    against 0.02 % on the extracted core (``signoff sim`` of the model bench), where it read at
