@@ -24,7 +24,12 @@ XDUT vrail rsp rsn vout en vddl range trim0 trim1 trim2 trim3 trim4 trim5 trim6 
 * A 1 pS shunt from every node to ground keeps the trim reference's rhigh chain out of a singular
 * matrix. Without it the DC solve at -40 or 125 C failed in some mismatch samples, and at times
 * stalled in ngspice's transient fallback. It adds at most 3.6 pA at any node.
-.options reltol=1e-6 gshunt=1e-12
+* noopiter starts every operating point with gmin stepping. In one sample at tt the plain Newton
+* start met a singular matrix at an internal node of a rhigh segment, and gmin stepping, source
+* stepping and the transient fallback then all failed from the state it left. Gmin stepping from
+* the zero state solves that sample, and the other samples took it after a failed Newton start
+* anyway.
+.options reltol=1e-6 gshunt=1e-12 noopiter
 
 .control
 * Offsets are referred to the input, positive where the output reads high, from the line through

@@ -1370,7 +1370,7 @@ Second DC state at 1 mV at ss_cold
    ramp (startup deck by hand, same extraction). Which ramps, loads and corners can still end on
    the second state is not settled, so the item stays on the pending list.
 
-Failed first solve in one trim sample (open)
+Failed first solve in one trim sample
    In the CI run of bcdd345 the margin configuration's trim bench gave no value for sample 7 of
    30 at tt (schematic core with XMK and XMST). Its first solve at 27 C fell through gmin and
    source stepping and the transient fallback, with the trim reference's rhigh node r05 named,
@@ -1378,9 +1378,22 @@ Failed first solve in one trim sample (open)
    range 1). signoff voids a run whose log holds an ngspice error, and the failed solve left two
    (the aborted sweep and the length of the missing VOUT vector), so trimmed_offset,
    trimmed_offset_cold and trimmed_offset_hot failed as errors and the configuration ended in
-   SIGNOFF FAIL. The retry must test for the missing vector without an error, or the first
-   solve must start from a state that converges. This is not fixed yet and is on the pending
-   list.
+   SIGNOFF FAIL.
+
+   Cause: in every sample of that run the plain Newton start, which ngspice tries before gmin
+   stepping, failed, and in five of them it met a singular matrix. In samples 6, 11, 18 and 19
+   that named nodes of R2's chain, and dynamic gmin stepping then solved the point. In sample 7 it
+   named an internal node of the rhigh segment XR23, and from the state that start left, gmin
+   stepping, source stepping and the transient fallback all failed. The first sweep alone, run
+   by hand on that sample's netlist, failed the same way.
+
+   Fix: the trim deck sets ngspice's noopiter, so every operating point starts with gmin stepping
+   from the zero state. The first sweep of sample 7 then solved directly. ``signoff sim`` of the
+   trim bench at tt on the margin configuration after the change (2 min 23 s, 8 cores) solved
+   all 30 samples with no error line (samples 6, 11, 18 and 19 still log one singular-matrix
+   warning and solve), and samples 1, 7 and 12 printed the same code and residuals
+   as the CI run of bcdd345 (sample 7 as its retry) to within 1e-6 of their values: trimmed
+   offset 38.1 uV 3 sigma at 27 C, 107.5 uV at -40 C and -90.1 uV at 125 C, schematic core.
 
 Model's 1 mV term on the extracted core
    With the trim drawn, model_term_1mv read 0.029 % of reading at tt and 0.063 % at fs_hot
