@@ -1465,6 +1465,15 @@ its three faults, all caught. The channel's rows and faults alone thus take abou
 with eight cores, far from the 20 minutes that the clean transients work asks for, and the CI
 time stays on the pending list.
 
+The run of 92725db, with the trim deck's noopiter, passed with an empty HOME and printed a CI
+time of 3,347 s. The tests (416) passed. The channel's rows took 1,731 s and ended OPEN with only
+range_settle missed (23.4 us at fs_hot, 0.2 mV), and its three faults, all caught, 893 s. The
+margin configuration ended in SIGNOFF PASS, its rows in 305 s (every trim row met on the
+schematic core, the trimmed offset at 38.1, 107.5 and -90.1 uV 3 sigma at 27, -40 and 125 C)
+and its trim fault, caught, in 335 s. ks_core's analog configuration ended in SIGNOFF PASS in
+about a minute. signoff noted a transient operating point in the startup and railstart benches
+and, at ss_cold, in the range 1 bandwidth deck, whose log of bcdd345 shows the same fallback.
+
 The CI time is measured on a clean clone by ``.ci/run``, which builds the gm/ID tables and the
 layout, runs the project's tests and the own rules check, and then ``signoff run`` on the
 channel's configuration (five corners, 30 mismatch samples for the offset and for the range 1

@@ -114,7 +114,7 @@ ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics
 
 ## Results
 
-The first table is spec/table.md of the CI run of commit bcdd345 on a clean clone (`make test`).
+The first table is spec/table.md of the CI run of commit 92725db on a clean clone (`make test`).
 In the channel's configuration ks_core is simulated from its Magic extraction and ks_bias,
 ks_lshift and ks_vgood from their schematics. signoff marks such rows "on the schematic",
 because those cells have no layout. The rows give the worst of tt, ss_cold (3.0 V, -40 C),
@@ -165,9 +165,26 @@ range_settle, which is on the pending list with three recorded attempts.
 | 0 | model against transistors, input noise from 10 Hz to 100 kHz at 50 mV | at most 20 | 0.026286 | % | ss_cold | 0.010005 | 0.026286 | met on the schematic |
 | 0 | -3 dB bandwidth at 50 mV that the model predicts from the block decks | at least 300 | 586.36 | kHz | ss_cold | 586.36 | 682.74 | met on the schematic |
 
-The offset trim's rows run in CI in the margin configuration on the schematic core. On the
-extracted core, `make trim-extracted` on commit 66623e4 gave these rows (128 codes at the five
-corners, the search over 30 samples at tt), every one met:
+The margin configuration, with ks_core as a schematic, ended in SIGNOFF PASS in the same run: the
+pair margins at the five corners, the trim's every code at the five corners and its search over
+30 samples at tt, and the planted trim fault caught.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VDS - VDSsat of M1, in thermal voltages | at least 6 | 7.2367 | UT | fs_hot | 7.2367 | 23.788 | met on the schematic |
+| VDS - VDSsat of M2, in thermal voltages | at least 6 | 7.2331 | UT | fs_hot | 7.2331 | 23.788 | met on the schematic |
+| trim step referred to the input at 27 C, mean over the 127 codes | at least 24, at most 40 | 36.935 | uV | fs_hot | 27.915 | 36.935 | met on the schematic |
+| trim DNL at 27 C, worst code, so the trim is monotonic | at least -0.5 | -0.093311 | steps | ff_hot | -0.093311 | -0.068588 | met on the schematic |
+| trim reach from code 0 to code 63 at 27 C | at least 1.5 | 1.7599 | mV | sf_cold | 1.7599 | 2.3282 | met on the schematic |
+| trim reach from code 0 to code -64 at 27 C | at least 1.5 | 1.7853 | mV | sf_cold | 1.7853 | 2.3626 | met on the schematic |
+| trim step at -40 C against its value at 27 C | at least -20, at most 20 | -9.4097 | % | ss_cold | -9.4097 | -6.8432 | met on the schematic |
+| trim step at 125 C against its value at 27 C | at least -20, at most 20 | 2.1972 | % | ss_cold | -1.5406 | 2.1972 | met on the schematic |
+| trimmed input offset at 27 C, worse of the two ranges, mean and 3 sigma | at least -100, at most 100 | 38.073 | uV | tt, 3sigma of 30 samples | -30.44 | 38.073 | met on the schematic |
+| trimmed input offset at -40 C, worse of the two ranges, mean and 3 sigma | at least -250, at most 250 | 107.52 | uV | tt, 3sigma of 30 samples | -91.884 | 107.52 | met on the schematic |
+| trimmed input offset at 125 C, worse of the two ranges, mean and 3 sigma | at least -250, at most 250 | -90.052 | uV | tt, 3sigma of 30 samples | -90.052 | 86.909 | met on the schematic |
+
+On the extracted core, `make trim-extracted` on commit 66623e4 gave these trim rows (128 codes at
+the five corners, the search over 30 samples at tt), every one met:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -181,16 +198,7 @@ corners, the search over 30 samples at tt), every one met:
 | trimmed input offset at -40 C, worse of the two ranges, mean and 3 sigma | at least -250, at most 250 | 125.81 | uV | tt, 3sigma of 30 samples | -96.738 | 125.81 | met on the schematic |
 | trimmed input offset at 125 C, worse of the two ranges, mean and 3 sigma | at least -250, at most 250 | -51.39 | uV | tt, 3sigma of 30 samples | -51.39 | 45.128 | met on the schematic |
 
-In the margin configuration (ks_core as a schematic) the op bench at the five corners gave these
-margins (`signoff sim` on the tree of 249ae70):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| VDS - VDSsat of M1, in thermal voltages | at least 6 | 7.2367 | UT | fs_hot | 7.2367 | 23.788 | met on the schematic |
-| VDS - VDSsat of M2, in thermal voltages | at least 6 | 7.2331 | UT | fs_hot | 7.2331 | 23.788 | met on the schematic |
-
-The analog configuration of ks_core ended in SIGNOFF PASS (`signoff run` on the tree of
-66623e4, with XMK and XMST drawn), with no DRC error in the kit's KLayout decks, an LVS match,
+The analog configuration of ks_core ended in SIGNOFF PASS in the same run (XMK and XMST drawn), with no DRC error in the kit's KLayout decks, an LVS match,
 the planted layout fault caught by LVS and this row on the extracted core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
