@@ -68,24 +68,54 @@ XM7_7 SS VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XM7_8 SS VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 
 * MILLER COMPENSATION
-* Two 1.2 pF sections (1.5 fF/um^2 x 800 um^2) hold range 0's crossover well below the mirror
-* pole. Range 1 has a feedback factor 4.3 to 4.6 times smaller, so it drops section B and gets
-* about twice the loop bandwidth.
+* Range 0 has 1.8 pF (A and B), range 1 section A alone, 0.75 pF. From range 1 at light load a
+* change to range 0 settles in about five time constants Cc0/((gm/ID)_L gm1 Vsense), so range
+* 0's Cc sets that time (4.4 us at tt with 2.4 pF, 3.3 us with 1.8 pF). Range 1's time constant
+* at 0.2 mV sets how near its final current MP_L must be released after a wake-up: 0.75 pF
+* gives about 1.6 us and a window of 0.55 to 5.5 times. Range 1 has a feedback factor 4.3 to 4.6
+* times smaller than range 0, so its loop crosses lower with less Cc.
 * Rz of 25 kOhm (96 squares at 260 Ohm) above 1/gm6 of 2.4 kOhm puts the zero of Cc in the left half plane
-XCCA CZ AMP cap_cmim w=40u l=20u
-XCCB CB AMP cap_cmim w=40u l=20u
+XCCA CZ AMP cap_cmim w=25u l=20u ; 500 um^2 at 1.5 fF/um^2, 0.75 pF
+XCCB CB AMP cap_cmim w=35u l=20u ; 700 um^2, 1.05 pF
 XRZ X CZ VSS rppd w=1u l=96u b=0 ; one unit, 96 squares
-* Section B switch, off in range 1, where CB is held at the rail. Left floating, CB gave the
-* DC solver no path, and every range 1 deck lost its operating point.
+* Section B switch, on in range 0
 XMCS CB RNG CZ VRAIL sg13_hv_pmos w=2u l=0.5u ng=1
-XMCH CB RNGB VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
+* In range 1 CB is held at HOLD, which tracks CZ's operating point (X's DC voltage), so closing
+* the switch on a change to range 0 moves no charge into CZ. Held at the rail, CB was 0.62 V
+* above CZ and kicked VOUT up by up to 214 mV. Left floating, it gave the DC solver no path.
+* Not at E: a capacitor from AMP to the diode node closes a positive loop through the mirror.
+XMCH CB RNGB HOLD VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
+* HOLD: a diode at the mirror's current density. The mirror's diode carries half the tail,
+* 5 uA in 400 um, and M6 its four times as much in four times the width, so X sits at the
+* diode's VSG. One tail unit, 2.5 uA in 200 um, gives the same density and the same VSG.
+XMHD HOLD HOLD VRAIL VRAIL sg13_hv_pmos w=200u l=2u ng=20 ; 10 um fingers, as the mirror
+XMHK HOLD VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; one tail unit, stops in power-down with VBN
 
 * POWER-DOWN AND WAKE-UP
-* Until RUN rises, about 1 us after the bias has started, AMP is held at VRAIL and X is tied
-* to the diode node E. X then starts from its own operating point instead of the rail, so the
-* gain stage is linear when the loop is released and MP_L is never driven fully on.
-XMPU AMP RUN VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
+* Until RUN rises, about 1 us after the bias has started, AMP is held at REL and X is tied
+* to the diode node E. X then starts from its own operating point, so the gain stage is linear
+* when the loop is released, and MP_L starts a little above its current at 1 % of full scale
+* (0.2 uA in either range) instead of off. Released from the rail, the pair had to pull AMP down by
+* MP_L's VSG with gm1 times the shunt voltage, and a 0.2 mV wake-up in range 1 took 52 us.
 XMXE X RUN E VRAIL sg13_hv_pmos w=2u l=0.5u ng=1 ; 10 uA of tail current through it while held
+* REL: a diode of MP_L's length at 20 uA in 150 um, MP_L's density at 0.4 uA. MP_L then starts
+* at two to four times its current at 1 % of full scale, because its drain sits near VSS and
+* the hold ends while the start transient still pulls AMP low. From above, the loop settles in
+* half the time that it needs from below, where its rate falls with the current.
+* The sink M7 starts with the bias, some 0.5 us before the mirror lets M6 source, and pulls up
+* to 20 uA out of AMP. The diode's 20 uA and the wide switch keep that from AMP: with 2.5 uA and
+* a 1 um switch VOUT peaked at 0.4 V during the hold.
+XMRD REL REL VRAIL VRAIL sg13_hv_pmos w=150u l=1u ng=15 ; 10 um fingers
+XMRK REL VBN RELK VSS sg13_hv_nmos w=16u l=4u ng=1 ; eight tail units, 20 uA
+XMRS AMP RUN REL VRAIL sg13_hv_pmos w=10u l=0.5u ng=1 ; AMP to REL until RUN
+* The sink stops after the switch has opened. Stopped by RUN too, it let REL rise while the
+* switch was still on, and AMP followed it up.
+XMRT RELK RUNB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMBP RUNB RUN VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
+XMBN RUNB RUN VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 ; weak, RUNB falls after the switch opens
+* In power-down AMP stays at the rail, so MP_L and the loop draw nothing. REL has no sink
+* then and follows AMP up.
+XMPU AMP PDB VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
 XMPD_N VBN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMPD_C VBC PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
