@@ -66,10 +66,12 @@ XMQN1 VBN PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; as XMQP
 XMQN2 VBC PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; as XMQP
 
 * WAKE-UP DELAY
-* A 1.25 uA copy of the bias charges 0.86 pF to the inverter's threshold, so RUN rises about
-* 1 us after the bias has started and the delay tracks the tail current that settles X.
+* A 1.25 uA copy of the bias charges 1.35 pF to the inverter's threshold, so RUN rises about
+* 1.2 us after EN at tt and the delay tracks the tail current that settles X. With 0.86 pF RUN
+* came 0.6 us after EN at fs_hot, before the slow PMOS mirror had settled, and the release
+* carried VOUT to 7.7 %FS above its final value at 1 % of full scale.
 XMRC rc vbp VRAIL VRAIL sg13_hv_pmos w=1u l=4u ng=1 ; half of XMP1
-XCRD rc VSS cap_cmim w=24u l=24u
+XCRD rc VSS cap_cmim w=30u l=30u
 XMRR rc PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; empties the capacitor in power-down
 XMR1P rcb rc VRAIL VRAIL sg13_hv_pmos w=0.5u l=2u ng=1 ; long, limits the crowbar on the slow ramp
 XMR1N rcb rc VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; as XMR1P

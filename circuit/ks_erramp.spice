@@ -113,6 +113,9 @@ XMRS AMP RUN REL VRAIL sg13_hv_pmos w=10u l=0.5u ng=1 ; AMP to REL until RUN
 XMRT RELK RUNB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 XMBP RUNB RUN VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1
 XMBN RUNB RUN VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 ; weak, RUNB falls after the switch opens
+* Once the sink has stopped, RELK and REL had no current, and the DC solve at ss_cold 3.0 V
+* fell through to ngspice's transient fallback and failed. A trickle of 40 nA holds them.
+XMRL RELK VBN VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1
 * In power-down AMP stays at the rail, so MP_L and the loop draw nothing. REL has no sink
 * then and follows AMP up.
 XMPU AMP PDB VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ng=1

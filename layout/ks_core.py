@@ -21,13 +21,19 @@ PULLUP_W, PULLUP_L = 1, 0.5                     # XMPU, and the trim's XMPU and 
 HOLD_W, HOLD_L = 2, 0.5                         # XMXE
 SECTION_W, SECTION_L = 2, 0.5                   # XMCS
 CLAMP_W, CLAMP_L = 1, 0.5                       # XMCH
+REPLICA_W, REPLICA_NG = 200, 20                 # XMHD, at the mirror's length; XMHK is a tail unit
+RELEASE_W, RELEASE_L, RELEASE_NG = 150, 1, 15   # XMRD
+RELEASE_SINK_W = 16                             # XMRK, at the tail's length
+RELEASE_SWITCH_W = 10                           # XMRS, at the pull-up's length
+STOP_W, STOP_L = 2, 0.5                         # XMRT
+BUFFER_W, BUFFER_L = 0.3, 4                     # XMBN, and XMBP at the pull-up's size
 SWITCH_W, SWITCH_L = 1, 0.5                     # XMPD_N, XMPD_C, and the trim's XMPD
 SELECT_W, SELECT_L = 4, 0.5                     # XMFA, XMFB, XMSA, XMSB
 NOR_PW, NOR_NW, NOR_L = 1, 0.5, 0.45            # XMGA1..2 and XMGB1..2, XMGA3..4 and XMGB3..4
 RNET_W, RNET_L = 2.4, 46                        # rppd unit of R1A, R1B, R2 and the dummies
 R1B_UNITS, R2_UNITS = 5, 20
 RZ_W, RZ_L = 1, 96                              # XRZ, straight
-CC_W, CC_L = 40, 20                             # XCCA and XCCB, each
+CC_WS, CC_L = (25, 35), 20                      # XCCA and XCCB
 UNIT_W, UNIT_L = 1, 4                           # a finger of XU0..XU6, XUZ and XMD
 DIODE_NG, TRIM_BITS = 128, 7                    # fingers of XMD, bits of XU0..XU6
 STEER_W, STEER_L = 1, 0.5                       # XSE*, XSX*, XSZ
@@ -237,7 +243,8 @@ class Row:
         xs = [x for x1, x2, net in self.fingers if net == gate for x in (x1, x2)]
         box("GatPoly", min(xs), edge + side * 0.10, max(xs), edge + side * 0.45)
         for x in self.xs(gate):
-            box("Cont", x - 0.08, edge + side * 0.20, x + 0.08, edge + side * 0.36)
+            if min(xs) < x < max(xs):
+                box("Cont", x - 0.08, edge + side * 0.20, x + 0.08, edge + side * 0.36)
 
     def gate_taps(self, gates, side, y_via):
         """Contacts with a Metal1 pad each, carried to a Via1 at y_via."""
@@ -312,17 +319,20 @@ def build():
     x_cc = x_res + (res_count - 1) * RES_PITCH + RNET_W + 1.2
     # The PCell's top plate margin varies with its size, so the gap between the two sections
     # is taken from it: 0.6 to the other MIM (MIM.b, MIM.e) and 1.7 between the plates (TM1.b).
-    cap = layout.create_cell("cmim", "SG13_dev", {"w": um(CC_W), "l": um(CC_L)})
-    plate = cap.dbbox_per_layer(layer["TopMetal1"])
-    cap_gap = max(0.65, 0.65 - plate.bottom, 0.65 - (CC_L - plate.top), 1.7 - CC_L + plate.height())
+    caps = [layout.create_cell("cmim", "SG13_dev", {"w": um(w), "l": um(CC_L)}) for w in CC_WS]
+    cap_plates = [cap.dbbox_per_layer(layer["TopMetal1"]) for cap in caps]
+    cap_gap = max(max(0.65, 0.65 - plate.bottom, 0.65 - (CC_L - plate.top), 1.7 - CC_L + plate.height())
+                  for plate in cap_plates)
     cap_gap = math.ceil(cap_gap / 0.05 - 1e-6) * 0.05
+    cap_top = max(CC_WS)
     # A break in the diffusion after bit 0 adds 0.9 to its row
     trim_width = max((2 + 2 * len(row)) * (UNIT_L + SD) + 0.3 + 0.9 * row.count("Z") for row in TRIM_ROWS)
     width = max(mirror_width, pair_width, tail_width + 8.0, x_cc + 2 * CC_L + cap_gap + 0.6, trim_width + 1.0)
     # Metal3 trunks either side, each landed from Metal1, Metal2 or Metal4 where a net joins it
     trunk = {net: -2.0 - PITCH * k for k, net in enumerate(("VSS", "TAIL", "E", "X", "RSN"))}
     trunk.update({net: width + 1.5 + PITCH * k for k, net in enumerate(
-        ("VRAIL", "VBN", "VBC", "PD", "RUN", "RNG", "RNGB", "AMP", "GATE"))})
+        ("VRAIL", "VBN", "VBC", "PD", "RUN", "RNG", "RNGB", "AMP", "GATE", "HOLD"))})
+    trunk["REL"] = trunk["HOLD"]    # one column: HOLD runs below the diode row, REL above it
     reach = {net: [] for net in trunk}
 
     def land(net, y, low=2):
@@ -395,14 +405,15 @@ def build():
     # Turned a quarter, side by side under one Metal5 plate (AMP): XCCA (CZ) left, XCCB (CB) right.
     cap_x = [x_cc, x_cc + CC_L + cap_gap]
     plates = []   # (x1, x2, y1, y2) of each top plate
-    for x in cap_x:
+    for x, cap, plate in zip(cap_x, caps, cap_plates):
         place(cap, None, x + CC_L, 0, rotation=1)
         plates.append((x + CC_L - plate.top, x + CC_L - plate.bottom, plate.left, plate.right))
-    box("Metal5", cap_x[0] + CC_L, -0.6, cap_x[1], CC_W + 0.6)
+    box("Metal5", cap_x[0] + CC_L, -0.6, cap_x[1], min(CC_WS) + 0.6)
     x_amp = cap_x[1] + CC_L
-    box("Metal5", x_amp, CC_W / 2 - 0.5, trunk["AMP"] + 0.15, CC_W / 2 + 0.5)
-    stack(trunk["AMP"], CC_W / 2, 3, 5)
-    reach["AMP"].append(CC_W / 2)
+    y_amp = CC_WS[1] / 2
+    box("Metal5", x_amp, y_amp - 0.5, trunk["AMP"] + 0.15, y_amp + 0.5)
+    stack(trunk["AMP"], y_amp, 3, 5)
+    reach["AMP"].append(y_amp)
 
     # ZERO RESISTOR
     # Turned to lie along x under the RSP bus: the body spans y_rz..y_rz + RZ_W, the CZ pad
@@ -417,7 +428,7 @@ def build():
     hwire(2, trunk["X"], x_rz_x, y_rz_mid)
     land("X", y_rz_mid)
     x_cz = max(x_rz + 2.0, plates[0][0] + 0.92)
-    assert CC_W + 0.6 + 0.6 <= y_rz_mid - 0.82, "the capacitors must stay under the CZ via stack"
+    assert cap_top + 0.6 + 0.6 <= y_rz_mid - 0.82, "the capacitors must stay under the CZ via stack"
     box("Metal1", x_rz + 0.13, y_rz_mid - 0.15, x_cz, y_rz_mid + 0.15)
     place("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1"}, x_cz, y_rz_mid)
     box("TopMetal1", x_cz - 0.82, plates[0][3] - 2.0, x_cz + 0.82, y_rz_mid)
@@ -451,8 +462,8 @@ def build():
                   SECTION_W, [(1, "CB", "CZ", "RNG")])
     x_cb_strap = plates[1][0] + 0.92
     assert plates[0][1] - 0.92 + 1.0 < section.x1 and section.x2 + 1.0 < x_cb_strap
-    clamp = Row("pmosHV", x_cb_strap + 1.0, y_band - CLAMP_W, CLAMP_L, CLAMP_W, [(1, "VRAIL", "CB", "RNGB")])
-    pullup = Row("pmosHV", clamp.x2 + 1.0, y_band - PULLUP_W, PULLUP_L, PULLUP_W, [(1, "AMP", "VRAIL", "RUN")])
+    clamp = Row("pmosHV", x_cb_strap + 1.0, y_band - CLAMP_W, CLAMP_L, CLAMP_W, [(1, "HOLD", "CB", "RNGB")])
+    x_band_end = clamp.x2 + 1.5      # the n-tap runs on past the clamp to take the rail's via stack
 
     # Sense taps: SA at R1A's bottom contact on Metal1, SB at the middle of its bus on Metal2
     vwire(1, x_sa_sense, y_band - 0.01, -0.13)
@@ -502,20 +513,19 @@ def build():
     land("VSS", ptap_y)
     ntap_y = y_tie + 0.5
     rail = []
-    for rows, x1, x2 in (((nor_p,), nor_p.x1, nor_p.x2), ((clamp, pullup), clamp.xs("CB")[0] + 0.45, pullup.x2 + 0.3)):
-        tie("ntap1", x1, x2, y_tie, 1.0)
-        for row in rows:
-            row.column_to("VRAIL", ntap_y)
-        x = rows[0].xs("VRAIL")[0]
+    tie("ntap1", nor_p.x1, nor_p.x2, y_tie, 1.0)
+    nor_p.column_to("VRAIL", ntap_y)
+    tie("ntap1", clamp.xs("CB")[0] + 0.45, x_band_end, y_tie, 1.0)
+    for x in (nor_p.xs("VRAIL")[0], x_band_end - 0.6):
         stack(x, ntap_y, 1, 4)
         rail.append(x)
     hwire(4, min(rail), trunk["VRAIL"], ntap_y)
     land_above("VRAIL", ntap_y)
 
-    # AMP pull-up, and the section switch and clamp of the Miller capacitor
-    (x,) = pullup.column_tap("AMP", low)
-    hwire(2, x, trunk["AMP"], low)
-    land("AMP", low)
+    # Section switch and clamp of the Miller capacitor, the clamp's HOLD to its trunk
+    (x,) = clamp.column_tap("HOLD", low)
+    hwire(2, x, trunk["HOLD"], low)
+    land("HOLD", low)
     y_strap = -0.6 - 0.6 - 0.82
     for net, x_strap, (_, _, plate_y1, _) in (("CZ", plates[0][1] - 0.92, plates[0]), ("CB", x_cb_strap, plates[1])):
         xs = section.column_to(net, y_strap + 0.15) + (clamp.column_to(net, y_strap + 0.15) if net == "CB" else [])
@@ -524,10 +534,10 @@ def build():
         box("TopMetal1", x_strap - 0.82, y_strap, x_strap + 0.82, plate_y1 + 1.0)
 
     # Gates, each net on its own track under the band
-    lowest = y_band - max(SELECT_W, LOOP_W, HOLD_W, SECTION_W, CLAMP_W, PULLUP_W, NOR_PW, NOR_NW)
+    lowest = y_band - max(SELECT_W, LOOP_W, HOLD_W, SECTION_W, CLAMP_W, NOR_PW, NOR_NW)
     tracks = {net: lowest - 0.9 - BAND_PITCH * k for k, net in enumerate(("ga", "gb", "RNGB", "RNG", "GATE", "RUN"))}
     taps = {net: [] for net in tracks}
-    for row in (select, loop, hold, nor_p, nor_n, section, clamp, pullup):
+    for row in (select, loop, hold, nor_p, nor_n, section, clamp):
         for net in {gate for _, _, gate in row.fingers}:
             taps[net] += row.gate_taps([net], -1, tracks[net])
     for net, link in (("ga", ga_link), ("gb", gb_link)):
@@ -546,11 +556,11 @@ def build():
     # Wells and thick oxide of the band
     well_top = y_tie + 1.0 + 0.62
     box("NWell", nor_p.x1 - 0.62, lowest - 0.62, loop.x2 + 0.62, well_top)
-    box("NWell", section.x1 - 0.62, lowest - 0.62, pullup.x2 + 0.3 + 0.62, well_top)
-    box("ThickGateOx", nor_n.x1 - 1.0, bottom - 0.3, pullup.x2 + 2.0, well_top + 0.3)
+    box("NWell", section.x1 - 0.62, lowest - 0.62, x_band_end + 0.62, well_top)
+    box("ThickGateOx", nor_n.x1 - 1.0, bottom - 0.3, x_band_end + 2.0, well_top + 0.3)
 
     # POWER-DOWN SWITCHES, above the capacitors and under the tail's tie strip
-    y_tap = max(rsp_high + 0.3, CC_W + 0.6 + 1.5 + SWITCH_W + 2.4)
+    y_tap = max(rsp_high + 0.3, cap_top + 0.6 + 2.7 + SWITCH_W + 2.4)
     y_sw = y_tap - SWITCH_W - 2.4
     x_sw = width - 20.0
     switches = [Row("nmosHV", x_sw + 4.0 * k, y_sw, SWITCH_L, SWITCH_W, [(1, net, "VSS", "PD")])
@@ -567,7 +577,20 @@ def build():
         land(net, y)
     for switch in switches:
         switch.column_to("VSS", y_tap + 0.3)
-    box("ThickGateOx", x_sw - 1.5, y_sw - 1.6, switches[-1].x2 + 1.5, y_tap)
+
+    # HOLD sink beside them, gate and drain on lines of their own under the PD line
+    hold_sink = Row("nmosHV", switches[-1].x2 + 1.0, y_sw, TAIL_L, TAIL_W, [(1, "HOLD", "VSS", "VBN")])
+    hold_sink.column_to("VSS", y_tap + 0.3)
+    y = y_sw - 1.5
+    (x,) = hold_sink.gate_taps(["VBN"], -1, y)
+    hwire(2, x, trunk["VBN"], y)
+    land("VBN", y)
+    y = y_sw - 2.1
+    hold_sink.column_to("HOLD", y - 0.145)
+    (x,) = hold_sink.column_vias("HOLD", y)
+    hwire(2, x, trunk["HOLD"], y)
+    land("HOLD", y)
+    box("ThickGateOx", x_sw - 1.5, y_sw - 2.7, hold_sink.x2 + 1.5, y_tap)
 
     # TAIL AND SINK
     # One diffusion. Two stacks (lower unit, cascode, cascode, lower unit) share their output,
@@ -685,7 +708,23 @@ def build():
             xs = row.column_vias(net, y)
             hwire(2, min(xs[0], trunk[net]), max(xs[-1], trunk[net]), y)
             land(net, y)
-    y_top = y_ntap_high + 2.0
+
+    # HOLD AND REL DIODES
+    # A row over the top tie strip, in the mirror's well and at its finger. The gates are strapped
+    # to the drains above the row and the sources drop to the tie strip.
+    assert REPLICA_W / REPLICA_NG == mirror_fw and RELEASE_W / RELEASE_NG == mirror_fw
+    y_diodes = y_ntap_high + 1.0 + 1.3
+    hold_diode = Row("pmosHV", x_mirror + 1.0, y_diodes, MIRROR_L, mirror_fw, [(REPLICA_NG, "HOLD", "VRAIL", "HOLD")])
+    release_diode = Row("pmosHV", hold_diode.x2 + 1.0, y_diodes, RELEASE_L, mirror_fw,
+                        [(RELEASE_NG, "REL", "VRAIL", "REL")])
+    for row, net, offset in ((hold_diode, "HOLD", 0.8), (release_diode, "REL", 1.6)):
+        row.gate_strap(net, 1)
+        row.column_to("VRAIL", y_ntap_high + 0.5)
+        y = row.top + offset
+        xs = row.column_tap(net, y)
+        hwire(2, xs[0], trunk[net], y)
+        land(net, y)
+    y_top = hold_diode.top + 2.2
     box("NWell", x_mirror - 1.0, y_well, x_mirror + mirror_width + 1.0, y_top)
     box("ThickGateOx", -1.0, y_tap - 0.5, width + 1.0, y_top)
 
@@ -943,6 +982,55 @@ def build():
     hwire(2, discharge.xs("VSS")[0], sink.x1 + 0.4, sink_tie)
     # The oxide runs down into the array's own, because a gap under 0.86 fails TGO.e
     box("ThickGateOx", x_link, min(y_gate - 0.9, y_res - 1.1), sink.x2 + 1.0, well_top + 0.3)
+
+    # RELEASE CLAMP AND AMP PULL-UP
+    # Right of XMK, gates on the reference's tracks. XMRK reaches below them, so its gate takes a
+    # line of its own to the VBN trunk.
+    release_sink = Row("nmosHV", sink.x2 + 1.0, y_band - RELEASE_SINK_W, TAIL_L, RELEASE_SINK_W,
+                       [(1, "RELK", "REL", "VBN")])
+    stop = Row("nmosHV", release_sink.x2 + 1.0, y_band - STOP_W, STOP_L, STOP_W, [(1, "VSS", "RELK", "RUNB")])
+    buffer_n = Row("nmosHV", stop.x2 + 1.0, y_band - BUFFER_W, BUFFER_L, BUFFER_W, [(1, "RUNB", "VSS", "RUN")])
+    buffer_p = Row("pmosHV", buffer_n.x2 + 1.3 + 0.62, y_band - PULLUP_W, PULLUP_L, PULLUP_W,
+                   [(1, "RUNB", "VRAIL", "RUN"), (1, "AMP", "VRAIL", "PDB")])
+    release_switch = Row("pmosHV", buffer_p.x2 + 1.0, y_band - RELEASE_SWITCH_W, PULLUP_L, RELEASE_SWITCH_W,
+                         [(1, "AMP", "REL", "RUN")])
+
+    # AMP onto XMK's track, REL to its trunk, RELK and RUNB between the rows
+    for row in (buffer_p, release_switch):
+        row.column_tap("AMP", low)
+    xs = release_sink.column_tap("REL", high) + release_switch.column_tap("REL", high)
+    hwire(2, min(xs), trunk["REL"], high)
+    land("REL", high)
+    for net, rows in (("RELK", (release_sink, stop)), ("RUNB", (buffer_n, buffer_p))):
+        xs = [x for row in rows for x in row.column_tap(net, link)]
+        hwire(2, min(xs), max(xs), link)
+
+    # Gates. RUNB climbs on Metal3 beside the well to its track over the band.
+    for row in (buffer_n, buffer_p, release_switch):
+        for net in {gate for _, _, gate in row.fingers}:
+            row.gate_taps([net], -1, tracks[net])
+    y = release_sink.y - 0.9
+    (x,) = release_sink.gate_taps(["VBN"], -1, y)
+    hwire(2, x, trunk["VBN"], y)
+    land("VBN", y)
+    y = tracks["RUN"] - BAND_PITCH
+    x_runb = buffer_n.x2 + 0.65
+    (x,) = stop.gate_taps(["RUNB"], -1, y)
+    hwire(2, x, x_runb, y)
+    for y_via in (y, link):
+        via(2, x_runb, y_via)
+    vwire(3, x_runb, y, link)
+
+    # Ties, wells and oxide. The p-tap joins XMK's on Metal1, the n-tap the reference's rail on Metal4.
+    ptap_y = tie("ptap1", release_sink.x1, buffer_n.x2, y_tie, 0.78)
+    for row in (stop, buffer_n):
+        row.column_to("VSS", ptap_y)
+    box("Metal1", sink.x2 - 0.5, ptap_y - 0.15, release_sink.x1 + 0.5, ptap_y + 0.15)
+    ntap_y = tie("ntap1", buffer_p.x1, release_switch.x2, y_tie, 1.0)
+    buffer_p.column_to("VRAIL", ntap_y)
+    stack(buffer_p.xs("VRAIL")[0], ntap_y, 1, 4)
+    box("NWell", buffer_p.x1 - 0.62, y_band - RELEASE_SWITCH_W - 0.62, release_switch.x2 + 0.62, well_top)
+    box("ThickGateOx", sink.x2 + 1.0, release_sink.y - 1.5, release_switch.x2 + 0.62 + 0.3, well_top + 0.3)
 
     # TRUNKS AND PINS
     # Each pin at its own height so the labels stay apart; AMP and GATE side by side at the
