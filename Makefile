@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 ROW_BENCHES := channel gain linearity offset rejection bandwidth wakeup supply powerdown stability startup railstart step noise ripple \
-	gain_range1 linearity_range1 stability_range1 rangestep wakeup_overshoot supply_range1 powerdown_range1 lshift wiring model
+	gain_range1 linearity_range1 stability_range1 rangestep supply_range1 powerdown_range1 lshift wiring model
 MARGIN_BENCHES := op trimstep trim
 JOBS ?= $(shell nproc)
 
@@ -99,7 +99,7 @@ offset-300:
 wakeup-sweep:
 	@mkdir -p build
 	@status=0; \
-	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at vs=1m,10m,50m,100m --at tend=102u -j 4 --out build/signoff/wakeup_sweep > build/wakeup_sweep.txt 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at pct=1,10,50,100 --at tend=102u -j 4 --out build/signoff/wakeup_sweep > build/wakeup_sweep.txt 2>&1 || status=1; \
 	grep -h '^wakeup_sweep' build/wakeup_sweep.txt; \
 	exit $$status
 
@@ -122,13 +122,15 @@ trim-extracted: layout
 	grep -h '^row\|^trimstep\|mismatch' build/trim_extracted.txt build/trim_search_extracted.txt; \
 	exit $$status
 
-# Range changes at five shunt voltages and the range 1 wake-up at four, at tt and ss_cold
+# Range changes at five shunt voltages in both directions, and the wake-up at five shares of
+# range 1's full scale and three of range 0's, at tt and ss_cold
 range-records:
 	@mkdir -p build
 	@status=0; \
-	signoff sim $(CROSSINGS) rangestep --corner tt,ss_cold --at vs=0.2m,1m,2m,5m,15m -j 4 --out build/signoff/range_settle > build/range_settle.txt 2>&1 || status=1; \
-	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at rng=1 --at vs=0.2m,2m,10m,20m --at tend=102u -j 4 --out build/signoff/range_wakeup > build/range_wakeup.txt 2>&1 || status=1; \
-	grep -h '^rangestep\|^wakeup_sweep' build/range_settle.txt build/range_wakeup.txt; \
+	signoff sim $(CROSSINGS) rangestep --corner tt,ss_cold --at vs=0.2m,1m,2m,5m,15m --at rng=0,1 -j 4 --out build/signoff/range_settle > build/range_settle.txt 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at rng=1 --at pct=1,5,10,50,100 --at tend=42u -j 4 --out build/signoff/range_wakeup > build/range_wakeup.txt 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) wakeup_sweep --corner tt,ss_cold --at rng=0 --at pct=1,10,50 --at tend=42u -j 4 --out build/signoff/range0_wakeup > build/range0_wakeup.txt 2>&1 || status=1; \
+	grep -h '^rangestep\|^wakeup_sweep' build/range_settle.txt build/range_wakeup.txt build/range0_wakeup.txt; \
 	exit $$status
 
 # MODEL RECORDS

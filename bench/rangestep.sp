@@ -1,10 +1,10 @@
-* Kokum-Shunt range change: RANGE toggled in both directions at one shunt voltage
+* Kokum-Shunt range change: RANGE toggled once at one shunt voltage
 .include ../circuit/ks_channel.spice
 .include fixture.spice
 .include start.spice
 
 * rng is the range before the edge at ton
-.param vs=2m rng=0 ton=2u tend=44u
+.param vs=2m rng=0 ton=2u tend=30u
 
 * SOURCES
 VRAILSET railset 0 {vdd}
@@ -24,15 +24,14 @@ VEDGE edge 0 PWL(0 0 {ton} 0 {ton+10n} 1)
 * A 20 ns step ceiling: ngspice otherwise takes the print step of 5 ns as its largest step,
 * and with the extracted core 5 ns cost four times the run time for the same figures
 * (settling within 6 ns, peaks within 1 uV at tt).
+* The record ends 28 us after the edge, about 10 us after the slowest change (0.2 mV from range
+* 1) has settled, so the measure finds two settled final windows.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(edge) v(vout) v(vrail)
-foreach from 0 1
-  alterparam rng=$from
-  reset
-  tran 20n $&tend
-  wrdata rangestep_{$from}.txt v(edge) v(vout)
-end
-meas tran vrail_pin avg v(vrail) from=40u to=44u
+tran 20n $&tend
+wrdata rangestep.txt v(edge) v(vout)
+let tlast = tend - 4u
+meas tran vrail_pin avg v(vrail) from=$&tlast to=$&tend
 .endc

@@ -1,8 +1,10 @@
-* Kokum-Shunt wake-up from EN at 50 mV
+* Kokum-Shunt wake-up from EN at a share of either range's full scale
 .include ../circuit/ks_channel.spice
 .include fixture.spice
 
-.param ton=2u vs=50m tend=22u rng=0
+* pct is the shunt voltage in % of the range's full scale, 100 mV in range 0 and 20 mV in range 1
+.param ton=2u pct=50 rng=0 tend=22u
+.param vs={pct/100*(rng > 0.5 ? 20m : 100m)}
 
 * SOURCES
 VRAILSET railset 0 {vdd}
@@ -15,8 +17,9 @@ XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
 XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
-* EN as a share of its driver's level, for the 50 % trigger
+* EN as a share of its driver's level, for the 50 % trigger, and the ideal output
 BENN enn 0 V=v(en)/{ven}
+VIDEAL ideal 0 {2*pct/100}
 .csparam tend={tend}
 
 * A 20 ns step ceiling: ngspice otherwise takes the print step of 5 ns as its largest step,
@@ -25,8 +28,9 @@ BENN enn 0 V=v(en)/{ven}
 .control
 set wr_singlescale
 set wr_vecnames
+save v(enn) v(vout) v(ideal) v(vrail)
 tran 20n $&tend
-wrdata wakeup.txt v(enn) v(vout)
+wrdata wakeup.txt v(enn) v(vout) v(ideal)
 let tlast = tend - 1u
 meas tran vrail_pin avg v(vrail) from=$&tlast to=$&tend
 meas tran vout_final avg v(vout) from=$&tlast to=$&tend

@@ -628,21 +628,32 @@ only. After a 1 us fall of VDDL in range 1 at 10 mV, VOUT is within 0.5 % of its
 Range changes
 -------------
 
-``range_settle`` toggles RANGE through the shifter at 0.2, 2 and 15 mV and times VOUT to 0.5 %
-of its new final value. On the extracted core every case settles within 4.1 us at 2 and 15 mV,
-and from range 0 to range 1 within 14.1 to 17.4 us at 0.2 mV. From range 1 to range 0 at
-0.2 mV it takes 19.1 us (sf_cold), 20.0 (ss_cold), 21.5 (tt), 22.6 (ff_hot) and 23.4 us
-(fs_hot) in the same CI run, so the row is missed at three corners and stays on the pending list. The register
-block's wait must cover 23.4 us.
+``range_settle`` toggles RANGE through the shifter at 0.2, 2 and 15 mV, in each direction in a
+run of its own, and times VOUT to 0.5 % of its new final value. ``range_kick`` takes VOUT beyond
+the span of its values before and after the edge from the same runs.
 
-At light load the loop settles with the time constant Cc/(gm1 B), where the feedback factor B
-is gm_L R1, and gm_L = I/(n UT) in weak inversion, so B = Vsense/(n UT) is about 0.006 at
-0.2 mV in either range. With range 0's 2.4 pF and gm1 of about 150 uS the time constant is
-2.7 us, and 0.5 % takes 5.3 of them, 14 us, before the large-signal part of the change. The row
-could be met with more pair current or a smaller Cc in range 0, and both would change range 0
-rows that stand (range 0 with 1.2 pF measured 51 to 56 degrees of phase margin against 87 to
-91 degrees, ``signoff sim`` of the stability bench on a copy with section B kept out,
-schematic). Three attempts are recorded, each a ``signoff sim`` of the rangestep bench:
+Two things happened on a change from range 1 to range 0 in the first second range. Section B's
+free plate was held at VRAIL in range 1, 0.62 V above CZ, so closing its switch shared charge
+into CZ and kicked VOUT up, by 76 to 214 mV at 2 mV. And from light load the loop settles in
+about five time constants Cc0/((gm/ID)_L gm1 Vsense), because the loop's rate follows MP_L's
+current, 4.4 us at tt with range 0's 2.4 pF, whatever the kick did. Both are repaired:
+
+- In range 1 section B's plate is held at HOLD, a PMOS diode at the mirror's current density
+  (one tail unit in 200 um against the mirror's 5 uA in 400 um), which sits within a few mV of
+  X's operating point, so closing the switch moves no charge. It is not held at E, because a
+  capacitor from AMP to the diode node closes a positive loop through the mirror.
+- Range 0 has 1.8 pF (0.75 and 1.05 pF sections) and range 1 section A alone, 0.75 pF. The time
+  constant at 0.2 mV in range 0 falls by a quarter, and range 1's falls as well, which the
+  light-load wake-up needs.
+
+On the schematic at the five corners (``signoff sim`` of the stability, stability_range1 and
+bandwidth benches) range 0 keeps 78.2 to 86.5 degrees of phase margin and 610 to 738 kHz, and
+range 1 has 71.7 to 74.3 degrees and 550 to 619 kHz at 10 mV. The change from range 1 to range
+0 at 0.2 mV settles in 16.1 us at tt and 14.1 to 17.8 us over the other corners, and the
+kick is at most 0.03 %FS (``signoff sim`` of the rangestep bench, schematic). The figures of
+the extracted core are in the results below.
+
+Four attempts are recorded, each a ``signoff sim`` of the rangestep bench:
 
 1. Section B left floating in range 1, held near CZ by the off switch's own leakage. Every
    range 1 DC deck lost its operating point to ngspice's transient fallback, and at 0.2 mV the
@@ -650,9 +661,11 @@ schematic). Three attempts are recorded, each a ``signoff sim`` of the rangestep
 2. The switch on section B's AMP side, its free plate held at VRAIL in range 1. Closing it
    pushed the current far below its final value, and VOUT recovered in weak inversion:
    37.9 us at tt from range 1 to range 0 at 0.2 mV (schematic).
-3. The switch on section B's CZ side, its free plate held at VRAIL in range 1 (the circuit as
-   built): 22.4 us at tt and 19.9 to 24.4 us over the five corners on the schematic, 19.1 to
-   23.4 us on the extracted core (CI run of 9bb974d).
+3. The switch on section B's CZ side, its free plate held at VRAIL in range 1: 22.4 us at tt
+   and 19.9 to 24.4 us over the five corners on the schematic, 19.1 to 23.4 us on the
+   extracted core (CI run of 9bb974d).
+4. The plate held at HOLD and range 0 at 1.8 pF, range 1 at 0.75 pF (the circuit as built):
+   14.1 to 17.8 us over the five corners on the schematic.
 
 Range records
 -------------
@@ -712,13 +725,53 @@ Wake-up hold
 In the first core the 20 uA sink pulled AMP from the rail within 0.1 us after EN, while X, with
 M6's 3200 um^2 of gate, took about 0.5 us to leave the rail, so MP_L ran fully on first and VOUT
 peaked at 1.21 V at 50 mV and 1.01 V at 1 mV (tt). ks_bias now makes RUN: a 1.25 uA copy of the
-bias charges 0.86 pF of MIM to an inverter's threshold, about 1 us after the bias has started.
-Until RUN rises, AMP is held at VRAIL and X is tied to the diode node E, its own operating point.
+bias charges a MIM capacitor (0.86 pF at first, 1.35 pF now) to an inverter's threshold, about
+1 us after the bias has started. Until RUN rises, AMP is held (at VRAIL in that core, at REL now)
+and X is tied to the diode node E, its own operating point.
 When the loop is released the gain stage is linear, and AMP slews at the pair's current into
 Cc. In the CI run of 9bb974d (ks_core extracted) ``wakeup_overshoot`` reads at most 0.0019 %FS
 over 1, 10 and 50 mV in range 0 and 0.2 and 2 mV in range 1 at the five corners, and ``wakeup``
 at 50 mV is 1.84 to 2.92 us. The CI run of 79417e1 gave 1.25 to 1.48 us, so that is the price
 of the hold.
+
+Light-load wake-up
+~~~~~~~~~~~~~~~~~~
+
+Released from the rail, the loop had to pull AMP down by MP_L's VSG with the pair's gm1 times
+the shunt voltage, so a wake-up at 1 mV in range 0 took 15.0 to 19.9 us and at 0.2 mV in range 1
+40.5 to 52.1 us (tt, ss_cold). AMP is now held at REL until RUN rises: a diode of MP_L's length at
+20 uA in 150 um, which starts MP_L at two to four times its current at 1 % of full scale, and a
+sink of eight tail units that keeps the diode on, so the node sources and sinks. RUN also comes
+later (1.35 pF in ks_bias instead of 0.86 pF). ``wakeup_light`` takes the wake-up at 1 mV in
+range 0 and 0.2 mV in range 1, and ``wakeup_overshoot`` the peak above the final value at 1,
+10 and 50 % of full scale in both ranges, from the same runs of the wakeup bench.
+
+Range 0 at 1 mV now wakes in 4.0 to 5.5 us over the five corners on the schematic. Range 1 at
+0.2 mV misses the 10 us of ``wakeup_light`` at four corners, and the row stays on the pending
+list. Four attempts are recorded, each a ``signoff sim`` of the wakeup bench or its deck run
+by hand with the device changed, on the schematic:
+
+1. REL from 36 um at one tail unit, a 1 um switch, and the sink stopped by RUN: 10.6 us at tt.
+   The sink M7 starts with the bias, some 0.5 us before the mirror lets M6 source, pulled REL
+   down by 0.4 V, and VOUT peaked at 0.53 V during the hold.
+2. REL from 300 um at 20 uA through a 10 um switch: 11.4 us at tt. The sink stopped with RUN,
+   REL rose while the switch was still on, AMP followed it, and VOUT fell to 0.55 times its
+   final value before it recovered from below.
+3. REL from 150 um at 20 uA, the sink stopped by RUNB after the switch has opened: 7.98 us at
+   tt and 11.0 to 12.2 us over the other corners. At fs_hot RUN came 0.6 us after EN, before
+   the slow PMOS mirror had settled, and VOUT rose 7.7 %FS above its final value, which breaks
+   ``wakeup_overshoot``.
+4. As 3 with RUN later (the circuit as built): 10.24 us at tt, 12.04 at ss_cold, 9.79 at
+   ff_hot, 10.22 at fs_hot and 11.70 us at sf_cold, with the overshoot at most 3.84 %FS.
+
+The time left after RUN is the loop's own settling at 0.2 mV, whose tail decays with about 3 us
+against the 1.4 us that Cc/(gm1 gm_L R1B) predicts with 0.75 pF. Two side runs of attempt 4 (tt,
+deck by hand) found its parts. A 0.6 pF section gave 9.70, 11.06 and 10.76 us at tt, ss_cold and
+sf_cold, too little for the phase margin that it costs. The trim's start device XMST, which
+shorts the trim reference's resistor until RUN, holds E and X 15 mV below their operating point
+during the hold, so both step up when RUN rises. Shorting half of the resistor instead removes
+the step, but the trim reference then settles later, and the wake-up took 10.8 us at tt. A hold
+that ends only once the trim reference and the mirror have both settled is the remaining lever.
 
 Offset trim
 -----------

@@ -387,3 +387,102 @@ def test_worst_takes_the_right_end_in_both_orders(capsys, order):
 @pytest.mark.parametrize("line", ["", "t_start_us =", "t_start_us = nan", "t_start_us = 1.2 us", "1.2"])
 def test_worst_garbled_line_fails(capsys, line):
     assert_fails(*run(capsys, "worst", "t_start_en_us = 1.25", line, "--take", "max", "--name", "t_start_us"))
+
+
+# KICK AND OVERSHOOT
+
+def range_edge(tmp_path, before, after, bump, bump_at=4e-6, width=0.5e-6):
+    time = np.arange(0, 20001) * NS
+    start = 2e-6
+    settled = before + (after - before) * (1 - np.exp(-np.clip(time - start, 0, None) / TAU))
+    vout = np.where(time < start, before, settled) + bump * np.exp(-(((time - bump_at) / width) ** 2))
+    columns = {"time": time, "v(vout)": vout, "v(edge)": edge(time, start), "v(ideal)": np.full_like(time, after)}
+    return write_wrdata(tmp_path / "edge.txt", columns)
+
+
+def excursion(capsys, command, path, *floor):
+    return run(capsys, command, path, "--signal", "v(vout)", "--trigger", "v(edge)", "--level", 1.65,
+               "--full-scale", 2, "--window", 1e-6, *floor, "--name", "figure_pct")
+
+
+@pytest.mark.parametrize("before, after", [(0.02, 0.1), (0.1, 0.02)])
+def test_kick_above_the_span_in_both_directions(tmp_path, capsys, before, after):
+    bump = max(before, after) - after + 0.04
+    code, out, err = excursion(capsys, "kick", range_edge(tmp_path, before, after, bump, bump_at=8e-6))
+    assert code == 0, err
+    assert figures(out)["figure_pct"] == pytest.approx(100 * 0.04 / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("before, after", [(0.02, 0.1), (0.1, 0.02)])
+def test_kick_below_the_span_counts_too(tmp_path, capsys, before, after):
+    dip = min(before, after) - after - 0.05
+    code, out, err = excursion(capsys, "kick", range_edge(tmp_path, before, after, dip, bump_at=8e-6))
+    assert code == 0, err
+    assert figures(out)["figure_pct"] == pytest.approx(100 * 0.05 / 2, rel=1e-3)
+
+
+def test_kick_of_a_clean_edge_is_zero(tmp_path, capsys):
+    code, out, err = excursion(capsys, "kick", range_edge(tmp_path, 0.1, 0.02, 0.0))
+    assert code == 0, err
+    assert figures(out)["figure_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_kick_scales_with_the_bump(tmp_path, capsys):
+    results = []
+    for bump in (0.02, 0.04):
+        code, out, err = excursion(capsys, "kick", range_edge(tmp_path, 0.1, 0.02, bump, bump_at=8e-6))
+        assert code == 0, err
+        results.append(figures(out)["figure_pct"])
+    assert results[1] == pytest.approx(2 * results[0], rel=1e-3)
+
+
+def test_overshoot_is_the_peak_above_final(tmp_path, capsys):
+    code, out, err = excursion(capsys, "overshoot", range_edge(tmp_path, 0.0, 0.02, 0.06, bump_at=8e-6))
+    assert code == 0, err
+    assert figures(out)["figure_pct"] == pytest.approx(100 * 0.06 / 2, rel=1e-3)
+
+
+def test_overshoot_ignores_a_dip(tmp_path, capsys):
+    code, out, err = excursion(capsys, "overshoot", range_edge(tmp_path, 0.0, 0.02, -0.01, bump_at=8e-6))
+    assert code == 0, err
+    assert figures(out)["figure_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("command", ["kick", "overshoot", "settle"])
+def test_reference_floor_refuses_a_dead_output(tmp_path, capsys, command):
+    path = range_edge(tmp_path, 0.0, 1e-4, 0.0)
+    columns = dict(zip(["time", "v(vout)", "v(edge)", "v(ideal)"],
+                       np.loadtxt(path, skiprows=1).T))
+    columns["v(ideal)"][:] = 0.02
+    write_wrdata(path, columns)
+    extra = ("--band", 0.005) if command == "settle" else ("--full-scale", 2)
+    args = [command, path, "--signal", "v(vout)", "--trigger", "v(edge)", "--level", 1.65, *extra,
+            "--window", 1e-6, "--reference", "v(ideal)", "--min-share", 0.5, "--name", "figure"]
+    assert_fails(*run(capsys, *args))
+
+
+def test_reference_floor_passes_a_live_output(tmp_path, capsys):
+    code, out, err = excursion(capsys, "kick", range_edge(tmp_path, 0.1, 0.02, 0.0), "--reference", "v(ideal)",
+                               "--min-share", 0.5)
+    assert code == 0, err
+
+
+@pytest.mark.parametrize("floor", [("--reference", "v(ideal)"), ("--min-share", "0.5"),
+                                   ("--reference", "v(none)", "--min-share", "0.5")])
+def test_reference_floor_needs_both_options_and_the_column(tmp_path, capsys, floor):
+    assert_fails(*excursion(capsys, "kick", range_edge(tmp_path, 0.1, 0.02, 0.0), *floor))
+
+
+@pytest.mark.parametrize("command", ["kick", "overshoot"])
+def test_excursion_without_room_before_the_edge_fails(tmp_path, capsys, command):
+    time = np.arange(0, 20001) * NS
+    path = write_wrdata(tmp_path / "early.txt", {"time": time, "v(vout)": np.full_like(time, 0.1),
+                                                 "v(edge)": edge(time, 0.5e-6)})
+    assert_fails(*excursion(capsys, command, path))
+
+
+@pytest.mark.parametrize("command", ["kick", "overshoot"])
+def test_excursion_garbled_file_fails(tmp_path, capsys, command):
+    path = tmp_path / "garbled.txt"
+    path.write_text(" time v(vout) v(edge)\n 0 0.1 0\n 1e-9 abc 0\n 2e-9 0.1 0\n")
+    assert_fails(*excursion(capsys, command, path))

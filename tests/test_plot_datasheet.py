@@ -15,7 +15,7 @@ import plot_datasheet  # noqa: E402
 from test_measure import write_wrdata  # noqa: E402
 
 # Wake-up time constants, unequal so that a swapped pair of records shows
-WAKEUP_TAU = {"1m": 1.6e-6, "10m": 0.5e-6, "50m": 0.3e-6, "100m": 0.2e-6}
+WAKEUP_TAU = {"1": 1.6e-6, "10": 0.5e-6, "50": 0.3e-6, "100": 0.2e-6}
 
 
 # HELPERS
@@ -75,7 +75,7 @@ def build_inputs(base):
 
     wakeup = base / "wakeup"
     for label, value in plot_datasheet.WAKEUP_POINTS:
-        folder = wakeup / f"tt_tend_22u_vs_{label}"
+        folder = wakeup / f"tt_pct_{label}.0_tend_22u"
         folder.mkdir(parents=True)
         write_wakeup(folder / "wakeup.txt", value, WAKEUP_TAU[label])
         shutil.copy(cells, folder / "cells.spice")
@@ -169,7 +169,7 @@ def test_wakeup_read_back_keeps_each_record_apart(tmp_path):
     delays = {}
     for label, tau in (("1m", 1.6e-6), ("100m", 0.2e-6)):
         path = tmp_path / f"wakeup_{label}.txt"
-        write_wakeup(path, 1e-3 if label == "1m" else 0.1, tau)
+        write_wakeup(path, 1e-3 if label == "1" else 0.1, tau)
         time, vout, delays[label] = plot_datasheet.wakeup(path)
         assert time[np.argmax(vout > 0)] > 0
     assert delays["1m"] == pytest.approx(1.6e-6 * math.log(200), rel=0.02)
@@ -210,8 +210,8 @@ def test_five_small_pngs(tmp_path, capsys):
 @pytest.mark.parametrize("victim", [
     "model/linearity_ss_cold.csv",
     "model/linearity_window_tt.csv",
-    "wakeup/tt_tend_22u_vs_50m/wakeup.txt",
-    "wakeup/tt_tend_22u_vs_10m/cells.spice",
+    "wakeup/tt_pct_50.0_tend_22u/wakeup.txt",
+    "wakeup/tt_pct_10.0_tend_22u/cells.spice",
     "stability/stability_i_0.1.txt",
     "rejection/rejection_sweep.txt",
     "noise/noise_density.txt",
@@ -228,7 +228,7 @@ def test_missing_input_fails_and_writes_nothing(tmp_path, capsys, victim):
 
 @pytest.mark.parametrize("victim", [
     "model/linearity_ff_hot.csv",
-    "wakeup/tt_tend_22u_vs_1m/wakeup.txt",
+    "wakeup/tt_pct_1.0_tend_22u/wakeup.txt",
     "stability/stability_v_0.001.txt",
     "rejection/rejection_sweep.txt",
     "noise/noise_density.txt",
@@ -247,7 +247,7 @@ def test_garbled_input_fails_and_writes_nothing(tmp_path, capsys, victim):
 
 def test_second_wakeup_run_for_one_point_fails(tmp_path, capsys):
     args = build_inputs(tmp_path)
-    shutil.copytree(tmp_path / "wakeup/tt_tend_22u_vs_1m", tmp_path / "wakeup/tt_tend_102u_vs_1m")
+    shutil.copytree(tmp_path / "wakeup/tt_pct_1.0_tend_22u", tmp_path / "wakeup/tt_pct_1_tend_102u")
     code, _, err = run(capsys, args)
     assert code == 1
     assert "2 run folders" in err
@@ -255,7 +255,7 @@ def test_second_wakeup_run_for_one_point_fails(tmp_path, capsys):
 
 def test_runs_on_mixed_netlists_fail(tmp_path, capsys):
     args = build_inputs(tmp_path)
-    shutil.copy(CASES / "datasheet_cells_schematic.spice", tmp_path / "wakeup/tt_tend_22u_vs_100m/cells.spice")
+    shutil.copy(CASES / "datasheet_cells_schematic.spice", tmp_path / "wakeup/tt_pct_100.0_tend_22u/cells.spice")
     code, _, err = run(capsys, args)
     assert code == 1
     assert "mix" in err

@@ -123,6 +123,30 @@ def settle_time(time, signal, start, band, window, magnitude=False):
     return cross(t[last], y[last], t[last + 1], y[last + 1], edge) - start
 
 
+# EXCURSIONS
+
+def excursion(time, signal, start, window, full_scale):
+    if full_scale <= 0 or window <= 0:
+        raise MeasureError("full scale and window must be positive")
+    if not time[0] + window <= start < time[-1] - window:
+        raise MeasureError(f"a window of {window} s does not fit before and after the start at {start} s")
+    before = window_mean(time, signal, window, end=start)
+    final = window_mean(time, signal, window)
+    later = signal[time >= start]
+    return before, final, later.max(), later.min()
+
+
+def kick(time, signal, start, window, full_scale):
+    before, final, peak, dip = excursion(time, signal, start, window, full_scale)
+    beyond = max(peak - max(before, final), min(before, final) - dip, 0.0)
+    return 100 * beyond / full_scale
+
+
+def overshoot(time, signal, start, window, full_scale):
+    _, final, peak, _ = excursion(time, signal, start, window, full_scale)
+    return 100 * (peak - final) / full_scale
+
+
 # LINE FIT
 
 def line_fit(x, y, xmin, xmax, full_scale):
@@ -164,6 +188,13 @@ def parser():
     startup.add_argument("--level", type=float)
     startup.add_argument("--start", type=float)
 
+    excursions = {name: commands.add_parser(name) for name in ("kick", "overshoot")}
+    for command in excursions.values():
+        command.add_argument("--signal", required=True)
+        command.add_argument("--trigger", required=True)
+        command.add_argument("--level", type=float, required=True)
+        command.add_argument("--full-scale", type=float, required=True)
+
     worst = commands.add_parser("worst")
     worst.add_argument("figures", nargs="+", help="lines of the form 'name = number'")
     worst.add_argument("--take", choices=("max", "min"), required=True)
@@ -177,12 +208,16 @@ def parser():
     linefit.add_argument("--xmax", type=float, required=True)
     linefit.add_argument("--slope-name", type=figure_name)
 
-    for command in (settle, startup, linefit):
+    for command in (settle, startup, linefit, *excursions.values()):
         command.add_argument("file")
         command.add_argument("--name", type=figure_name, required=True)
-    for command in (settle, startup):
+    for command in (settle, startup, *excursions.values()):
         command.add_argument("--window", type=float, required=True)
         command.add_argument("--min-final", type=float, default=0.0)
+    # The floor may instead be a share of a reference trace, the ideal output of the deck.
+    for command in (settle, *excursions.values()):
+        command.add_argument("--reference")
+        command.add_argument("--min-share", type=float)
     return top
 
 
@@ -196,11 +231,26 @@ def pick_worst(lines, take):
     return max(values) if take == "max" else min(values)
 
 
-def check_floor(time, signal, args):
+def check_floor(time, signal, args, reference=None):
     # A circuit that never started settles too, on its leakage, so the final value has a floor.
+    floor = args.min_final
+    if reference is not None:
+        floor = max(floor, args.min_share * abs(window_mean(time, reference, args.window)))
     final = abs(window_mean(time, signal, args.window))
-    if final < args.min_final:
-        raise MeasureError(f"final value {final:.6g} is below the floor {args.min_final:.6g}")
+    if final < floor:
+        raise MeasureError(f"final value {final:.6g} is below the floor {floor:.6g}")
+
+
+def read_with_reference(args, names):
+    if (args.reference is None) != (args.min_share is None):
+        raise MeasureError("--reference and --min-share go together")
+    if args.reference is None:
+        time, columns = read_wrdata(args.file, names)
+        return time, columns, None
+    if args.min_share <= 0:
+        raise MeasureError("--min-share must be positive")
+    time, columns = read_wrdata(args.file, names + [args.reference])
+    return time, columns[:-1], columns[-1]
 
 
 def measure(args):
@@ -216,12 +266,14 @@ def measure(args):
             figures.append((args.slope_name, slope))
         return figures
 
-    if args.command == "settle":
-        time, (signal, trigger) = read_wrdata(args.file, [args.signal, args.trigger])
+    if args.command in ("settle", "kick", "overshoot"):
+        time, (signal, trigger), reference = read_with_reference(args, [args.signal, args.trigger])
         start = rising_crossing(time, trigger, args.level)
-        check_floor(time, signal, args)
-        delay = settle_time(time, signal, start, args.band, args.window)
-        return [(args.name, delay * 1e6)]
+        check_floor(time, signal, args, reference)
+        if args.command == "settle":
+            return [(args.name, settle_time(time, signal, start, args.band, args.window) * 1e6)]
+        figure = kick if args.command == "kick" else overshoot
+        return [(args.name, figure(time, signal, start, args.window, args.full_scale))]
 
     if (args.start is None) == (args.trigger is None) or (args.trigger is None) != (args.level is None):
         raise MeasureError("startup needs either --start or both --trigger and --level")

@@ -23,7 +23,8 @@ import measure  # noqa: E402
 GAIN = 20.0
 FULL_SCALE = 2.0
 MODEL_CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot")
-WAKEUP_POINTS = (("1m", 1e-3), ("10m", 10e-3), ("50m", 50e-3), ("100m", 100e-3))
+# Range 0 wake-ups, labelled by the share of full scale (pct) that the wakeup bench takes
+WAKEUP_POINTS = (("1", 1e-3), ("10", 10e-3), ("50", 50e-3), ("100", 100e-3))
 LOOP_POINTS = (("0.001", 1e-3), ("0.05", 50e-3), ("0.1", 100e-3))
 NOISE_BAND = (10.0, 100e3)
 REJECTION_BAND = (10.0, 10e6)
@@ -151,10 +152,13 @@ def loop_gain(folder, point):
 # LOADING
 
 def wakeup_folder(base, corner, label):
-    found = sorted(Path(base).glob(f"{corner}_*vs_{label}"))
-    found = [folder for folder in found if folder.is_dir()]
+    found = []
+    for folder in sorted(Path(base).glob(f"{corner}_*")):
+        share = re.search(r"(?:^|_)pct_([0-9.]+)(?:_|$)", folder.name[len(corner):])
+        if folder.is_dir() and share and float(share[1]) == float(label):
+            found.append(folder)
     if len(found) != 1:
-        raise DatasheetError(f"{base}: {len(found)} run folders for {corner} at {label}V, need one")
+        raise DatasheetError(f"{base}: {len(found)} run folders for {corner} at {label} % of full scale, need one")
     return found[0]
 
 
