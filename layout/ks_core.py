@@ -26,6 +26,7 @@ RELEASE_W, RELEASE_L, RELEASE_NG = 150, 1, 15   # XMRD
 RELEASE_SINK_W = 16                             # XMRK, at the tail's length
 RELEASE_SWITCH_W = 10                           # XMRS, at the pull-up's length
 STOP_W, STOP_L = 2, 0.5                         # XMRT
+KEEPER_W, KEEPER_L = 0.3, 20                    # XMRL
 BUFFER_W, BUFFER_L = 0.3, 4                     # XMBN, and XMBP at the pull-up's size
 SWITCH_W, SWITCH_L = 1, 0.5                     # XMPD_N, XMPD_C, and the trim's XMPD
 SELECT_W, SELECT_L = 4, 0.5                     # XMFA, XMFB, XMSA, XMSB
@@ -985,7 +986,8 @@ def build():
 
     # RELEASE CLAMP AND AMP PULL-UP
     # Right of XMK, gates on the reference's tracks. XMRK reaches below them, so its gate takes a
-    # line of its own to the VBN trunk.
+    # line of its own to the VBN trunk. XMRL lies under that line, its drain straight below XMRK's
+    # source and its source on the array's top tie.
     release_sink = Row("nmosHV", sink.x2 + 1.0, y_band - RELEASE_SINK_W, TAIL_L, RELEASE_SINK_W,
                        [(1, "RELK", "REL", "VBN")])
     stop = Row("nmosHV", release_sink.x2 + 1.0, y_band - STOP_W, STOP_L, STOP_W, [(1, "VSS", "RELK", "RUNB")])
@@ -1021,6 +1023,15 @@ def build():
         via(2, x_runb, y_via)
     vwire(3, x_runb, y, link)
 
+    # Keeper under XMRK's gate line
+    y = release_sink.y - 0.9
+    keeper = Row("nmosHV", release_sink.xs("RELK")[0] - 0.15, y - 0.8 - KEEPER_W, KEEPER_L, KEEPER_W,
+                 [(1, "VSS", "RELK", "VBN")])
+    assert keeper.x2 + 1.0 < width, "XMRL must stay clear of the right trunks"
+    keeper.gate_taps(["VBN"], 1, y)
+    keeper.column_to("RELK", release_sink.y + 0.01)
+    keeper.column_to("VSS", trim_ties[-1])
+
     # Ties, wells and oxide. The p-tap joins XMK's on Metal1, the n-tap the reference's rail on Metal4.
     ptap_y = tie("ptap1", release_sink.x1, buffer_n.x2, y_tie, 0.78)
     for row in (stop, buffer_n):
@@ -1031,6 +1042,7 @@ def build():
     stack(buffer_p.xs("VRAIL")[0], ntap_y, 1, 4)
     box("NWell", buffer_p.x1 - 0.62, y_band - RELEASE_SWITCH_W - 0.62, release_switch.x2 + 0.62, well_top)
     box("ThickGateOx", sink.x2 + 1.0, release_sink.y - 1.5, release_switch.x2 + 0.62 + 0.3, well_top + 0.3)
+    box("ThickGateOx", sink.x2 + 1.0, y_res - 1.1, keeper.x2 + 1.0, release_sink.y - 1.5)
 
     # TRUNKS AND PINS
     # Each pin at its own height so the labels stay apart; AMP and GATE side by side at the
