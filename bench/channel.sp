@@ -19,7 +19,9 @@ XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 * Output against 20 times the shunt voltage at the pins
 BERR err 0 V=v(vout)-20*(v(rsp)-v(rsn))
 
-.tran 10n {tend}
+* A 100 ns ceiling, a tenth of the load edge. With 10 ns the errors agreed to 5 nV at tt and
+* ss_cold, and the run took five times as long.
+.tran 100n {tend}
 
 * MEASURE
 * the last microsecond of each dwell

@@ -90,7 +90,10 @@ save v(vout) v(vsense) v(loss) v(xdut.rng) v(xdut.rst)
 save i(VLL1) i(VLI1) i(VLR1) i(VLL2) i(VLI2) i(VLR2) i(VLL3) i(VLI3) i(VLR3) i(VLL4) i(VLI4) i(VLR4)
 save i(VLL5) i(VLI5) i(VLR5) i(VGL1) i(VGR1) i(VGL2) i(VGR2) i(VGL3) i(VGR3) i(VGL4) i(VGR4)
 save v(lo1) v(lo2) v(lo3) v(lo4) v(lob3) v(lob4) v(gt1) v(gt2) v(gt3) v(gt4)
-tran 10n $&tend uic
+* A 20 ns ceiling. With 10 ns t_reset_us came out 3 ns longer at tt and ss_cold, and with
+* 50 ns 6 to 8 ns shorter. The record stays 50 us long, because the leakage of the shifter
+* without a rail is still falling at 28 us.
+tran 20n $&tend uic
 
 * GAIN BEFORE AND AFTER THE DROP
 let before = tdrop - 2u

@@ -1,14 +1,15 @@
-* Kokum-Shunt quasi-static start: rail swept from 0 V to the corner's rail with EN tied to it
+* Kokum-Shunt quasi-static start: rail ramped from 0 V to the corner's rail with EN tied to it
 .include ../circuit/ks_channel.spice
 .include fixture.spice
 
-.csparam vdd={vdd}
+.param tramp=1m thold=10u
+.csparam vdd={vdd} tend={tramp+thold}
 
 * SOURCES
-* No nodeset. Each point starts from the one before, so a dead bias would stay dead.
-* Steps of 1 mV keep ngspice's transient operating point, which solves a point afresh, to the
-* first 50 mV of the cold corners, where no device conducts yet. Coarser steps let it in higher up.
-VRAILSET railset 0 0
+* The run starts from zero with no operating point (uic) and has no nodeset, so a dead bias
+* would stay dead. A 1 ms ramp puts the 90 % point within 0.3 mV of a DC sweep in 1 mV steps,
+* whose points near 0 V each fell back to ngspice's transient operating point.
+VRAILSET railset 0 PWL(0 0 {tramp} {vdd})
 VLOADSET loadset 0 50m
 VVDDLSET vddlset 0 {vdl}
 VRANGESET rangeset 0 0
@@ -25,17 +26,12 @@ XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
 .control
 save v(railset) v(vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
-dc vrailset 0 $&vdd 1m
+tran 1u $&tend uic
 
-* The sweep must end on the corner's rail, so its last point is the final value.
+* The rail is held for thold after the ramp, so the last point is the final value.
 let last = length(v(railset)) - 1
 let ibias = @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
 let ifinal = ibias[last]
-let vset_end = v(railset)[last]
-if abs(vset_end - vdd) > 1m
-  echo "railstart: the sweep ends at $&vset_end V, not at the rail"
-  quit 1
-end
 
 * BIAS UNIT AT 90 %
 * The first point at or above 90 % of the final current, then linear between it and the point before.

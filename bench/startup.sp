@@ -2,11 +2,12 @@
 .include ../circuit/ks_channel.spice
 .include fixture.spice
 
-.param ramp=1 tramp=1u ton=2u
+.param ramp=1 tramp=1u ton=3u
 
 * SOURCES
-* ramp = 0 holds the rail and toggles EN, ramp = 1 ramps the rail with EN already high
-VRAILSET railset 0 PWL(0 {vdd*(1-ramp)} 1u {vdd*(1-ramp)} {1u+tramp} {vdd})
+* The rail ramps from 1 us in every run. ramp = 0 holds EN low until ton, ramp = 1 has EN high
+* from the start.
+VRAILSET railset 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
 VLOADSET loadset 0 50m
 VENSET enset 0 PWL(0 {ven*ramp} {ton} {ven*ramp} {ton+10n} {ven})
 VVDDLSET vddlset 0 {vdl}
@@ -26,11 +27,17 @@ set wr_vecnames
 * in ks_bias, which stays a schematic when ks_core is simulated from its layout.
 * A reset clears the save list, so the unit is saved again before each run.
 
-* EN edge with the rail up
+* Every run starts from zero with no operating point (uic) and ramps the rail, because with the
+* rail at 0 V or EN low the operating point needed gmin stepping or ngspice's transient fallback.
+* Each run ends 6 us after its EN edge or rail ramp (3 us for the slow ramp), where the unit
+* current is within 0.01 % of its value 10 us later. The 1 us ramp keeps a 5 ns ceiling,
+* because 10 ns moved its time by 6 ns at ss_cold.
+
+* EN edge at 3 us, rail up from 2 us
 alterparam ramp=0
 reset
 save v(enn) i(v.xboard.vs_vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
-tran 5n 14u
+tran 10n 9u uic
 wrdata startup_en.txt v(enn) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] i(v.xboard.vs_vrail)
 
 * 1 us rail ramp from 1 us
@@ -38,13 +45,13 @@ alterparam ramp=1
 alterparam tramp=1u
 reset
 save v(enn) i(v.xboard.vs_vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
-tran 5n 14u
+tran 5n 8u uic
 wrdata startup_ramp.txt v(enn) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] i(v.xboard.vs_vrail)
 
 * 100 us rail ramp from 1 us, not judged
 alterparam tramp=100u
 reset
 save v(enn) i(v.xboard.vs_vrail) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids]
-tran 20n 115u
+tran 100n 104u uic
 wrdata startup_slow.txt v(enn) @n.xdut.xbias.xmn1.nsg13_hv_nmos[ids] i(v.xboard.vs_vrail)
 .endc

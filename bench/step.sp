@@ -17,9 +17,10 @@ XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
 XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
-* A 10 ns step ceiling, a tenth of the load edge; ngspice otherwise takes the print step as
-* its largest step.
-.tran 10n {tend}
+* A 50 ns step ceiling, a tenth of the loop's time constant at 300 kHz. The edges themselves are
+* stepped by the truncation error. With 10 ns the overshoot also stayed below 1e-6 % at tt and
+* ss_cold, and the run took two to three times as long.
+.tran 50n {tend}
 
 * MEASURE
 * Final values are the last microsecond of each dwell, overshoot is in percent of the step
