@@ -22,7 +22,9 @@ XDUT vrail rsp rsn vout en vddl range trim0 trim1 trim2 trim3 trim4 trim5 trim6 
 * A 1 pS shunt from every node to ground keeps the trim reference's rhigh chain out of a singular
 * matrix. Without it the DC solve at -40 or 125 C failed in some mismatch samples, and at times
 * stalled in ngspice's transient fallback. It adds at most 3.6 pA at any node.
-.options reltol=1e-6 gshunt=1e-12
+* noopiter starts every operating point with gmin stepping. The plain Newton start failed at every
+* code and left gmin stepping to start from zero anyway, so it only cost about a tenth of the run.
+.options reltol=1e-6 gshunt=1e-12 noopiter
 
 .control
 * The offset is referred to the input at 10 mV, positive where the output reads high. Each code

@@ -5,8 +5,11 @@ import json
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 import numpy as np
 
@@ -25,6 +28,11 @@ CHANNEL_DC_FIGURES = ["vout_1m", "vsense_1m", "vrail_1m", "vout_50m", "vsense_50
                       "vout_rail_low", "vrail_low", "vout_rail_high", "vrail_high"]
 CHANNEL_BENCHES = {"bandwidth": "f3db_khz", "ripple": "rejection_db", "noise": "vn_uvrms"}
 RIPPLE_FREQUENCY = 100e3
+# Longest first at ss_cold, the slowest corner, so the short decks fill in beside the channel's
+# DC sweep and the two AC decks of the core.
+DECK_ORDER = (CHANNEL_DC, "core_rail", "core_loop", "channel_ripple", "channel_noise", "channel_bandwidth",
+              "core_dc", "core_noise")
+MOST_PROCESSES = 4
 DECK_FAILURE = re.compile(r"^\s*error\b|simulation\(s\) aborted|doAnalyses:|timestep too small|"
                           r"no such vector|cannot open", re.IGNORECASE | re.MULTILINE)
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
@@ -52,19 +60,72 @@ def compose(deck, header, netlist):
     return "\n".join(text + [".end"]) + "\n"
 
 
-def run_deck(deck, name, folder, header, netlist):
+def run_deck(deck, name, folder, header, netlist, runner):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(compose(deck, header, netlist))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    returncode, log = runner.run(name, ["ngspice", "-b", f"{name}.sp"], folder)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
     failure = DECK_FAILURE.search(log)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+    if returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {returncode}"
         raise BenchError(f"{name}: ngspice failed ({reason}), see {name}.log")
     return log
+
+
+class Runner:
+    """Starts ngspice runs from several threads, and kills those still running once one fails."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    def run(self, name, command, folder):
+        with self.lock:
+            if self.stopped:
+                raise BenchError(f"{name}: not run, another deck failed")
+            process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                       text=True)
+            self.running.add(process)
+        try:
+            stdout, stderr = process.communicate()
+        finally:
+            with self.lock:
+                self.running.discard(process)
+        if self.stopped:
+            raise BenchError(f"{name}: stopped, another deck failed")
+        return process.returncode, stdout + stderr
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.running:
+                process.kill()
+
+
+def processes():
+    """At most MOST_PROCESSES ngspice runs, and no more than the CPUs that this process may use."""
+    try:
+        available = len(os.sched_getaffinity(0))
+    except AttributeError:
+        available = os.cpu_count() or 1
+    return max(1, min(MOST_PROCESSES, available))
+
+
+def run_decks(jobs, folder, header, netlist):
+    """Runs every (deck, name) job, a few at once, and raises the first failure."""
+    runner = Runner()
+    with ThreadPoolExecutor(max_workers=processes()) as pool:
+        futures = [pool.submit(run_deck, deck, name, folder, header, netlist, runner) for deck, name in jobs]
+        try:
+            wait(futures, return_when=FIRST_EXCEPTION)
+            for future in futures:
+                if future.done() and future.exception() is not None:
+                    raise future.exception()
+        finally:
+            runner.stop()
 
 
 def printed(log, names, deck):
@@ -163,23 +224,34 @@ def environment():
             os.environ["SIGNOFF_CORNER"], vdd)
 
 
+def deck_jobs():
+    """(deck, name) of every deck the bench runs, longest first."""
+    decks = os.path.join(ROOT, "bench", "model")
+    jobs = {name: os.path.join(decks, f"{name}.sp") for name in BLOCK_DECKS + (CHANNEL_DC,)}
+    for bench in CHANNEL_BENCHES:
+        jobs[f"channel_{bench}"] = os.path.join(ROOT, "bench", f"{bench}.sp")
+    return [(jobs[name], name) for name in DECK_ORDER]
+
+
+def stop_on_term(signum, frame):
+    raise SystemExit(128 + signum)
+
+
 def main():
+    signal.signal(signal.SIGTERM, stop_on_term)
     try:
         folder, header, netlist, corner, vdd = environment()
-        decks = os.path.join(ROOT, "bench", "model")
 
-        for name in BLOCK_DECKS:
-            run_deck(os.path.join(decks, f"{name}.sp"), name, folder, header, netlist)
+        # SIMULATIONS
+        run_decks(deck_jobs(), folder, header, netlist)
+
+        # MODEL FROM THE BLOCK DECKS
         record = extract.parameters(folder, corner, vdd)
         with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
             json.dump(record, handle, indent=1)
         parameters = model.load(os.path.join(folder, "model_parameters.json"))
 
-        run_deck(os.path.join(decks, f"{CHANNEL_DC}.sp"), CHANNEL_DC, folder, header, netlist)
-        for bench in CHANNEL_BENCHES:
-            run_deck(os.path.join(ROOT, "bench", f"{bench}.sp"), f"channel_{bench}", folder, header, netlist)
         channel = channel_figures(folder)
-
         for name, value in compare(parameters, channel):
             print(f"{name} = {value:.6g}")
     except (BenchError, extract.ExtractError, model.ModelError, OSError) as error:

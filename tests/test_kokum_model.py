@@ -3,6 +3,7 @@ import json
 import math
 import os
 import sys
+import time
 import tomllib
 
 import numpy as np
@@ -216,6 +217,51 @@ def test_printed_values():
     assert model_bench.printed(log, ["vout_1m"], "deck") == {"vout_1m": 0.02}
     with pytest.raises(model_bench.BenchError, match="did not print vsense_1m"):
         model_bench.printed(log, ["vout_1m", "vsense_1m"], "deck")
+
+
+# DECKS RUN AT ONCE
+# Tiny decks on no kit: one prints its figure, one stops on an error, and one would loop forever.
+
+QUICK_DECK = "* quick\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nlet figure = v(a)\nprint figure\n.endc\n"
+FAILING_DECK = "* failing\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"error: no solution\"\nquit 1\n.endc\n"
+ENDLESS_DECK = "* endless\nR1 a 0 1k\nV1 a 0 1\n.control\nlet count = 0\nwhile count ge 0\nlet count = count + 1\nend\n.endc\n"
+
+
+def deck_jobs(tmp_path, **decks):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("")
+    jobs = []
+    for name, text in decks.items():
+        (tmp_path / f"{name}_deck.sp").write_text(text)
+        jobs.append((str(tmp_path / f"{name}_deck.sp"), name))
+    return jobs, str(tmp_path / "header.spice"), str(tmp_path / "netlist.spice")
+
+
+def test_decks_run_at_once_and_keep_their_logs(tmp_path):
+    jobs, header, netlist = deck_jobs(tmp_path, first=QUICK_DECK, second=QUICK_DECK, third=QUICK_DECK)
+    model_bench.run_decks(jobs, str(tmp_path), header, netlist)
+    for name in ("first", "second", "third"):
+        log = (tmp_path / f"{name}.log").read_text()
+        assert model_bench.printed(log, ["figure"], name) == {"figure": 1.0}
+
+
+def test_failed_deck_fails_and_stops_the_others(tmp_path):
+    jobs, header, netlist = deck_jobs(tmp_path, endless=ENDLESS_DECK, failing=FAILING_DECK, quick=QUICK_DECK)
+    started = time.monotonic()
+    with pytest.raises(model_bench.BenchError, match="failing: ngspice failed"):
+        model_bench.run_decks(jobs, str(tmp_path), header, netlist)
+    assert time.monotonic() - started < 30
+
+
+def test_at_most_four_processes():
+    assert 1 <= model_bench.processes() <= 4
+
+
+def test_every_deck_is_run_once():
+    names = [name for _, name in model_bench.deck_jobs()]
+    assert sorted(names) == sorted(model_bench.BLOCK_DECKS + (model_bench.CHANNEL_DC,)
+                                   + tuple(f"channel_{bench}" for bench in model_bench.CHANNEL_BENCHES))
+    assert all(os.path.exists(deck) for deck, _ in model_bench.deck_jobs())
 
 
 def test_ratio_db_in_both_orders_and_signs():
