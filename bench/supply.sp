@@ -1,24 +1,28 @@
 * Kokum-Shunt rail current at 100 mV, signal current included
 .include ../circuit/ks_channel.spice
 .include fixture.spice
+.include start.spice
+
+.param vs=100m rng=0
 
 * SOURCES
 VRAILSET railset 0 {vdd}
-VLOADSET loadset 0 PWL(0 0 1u 100m)
-VENSET enset 0 PWL(0 0 1u 0 1.01u {ven})
+VLOADSET loadset 0 {vs}
+VENSET enset 0 {ven}
 VVDDLSET vddlset 0 {vdl}
-VRANGESET rangeset 0 0
+VRANGESET rangeset 0 {rng*vdl}
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
 XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
+* The operating point is the state that a 25 us transient from EN reached, within 1 nA.
 .control
-tran 10n 25u
-meas tran i_vrail avg i(v.xboard.vs_vrail) from=20u to=25u
-meas tran i_rsp avg i(v.xboard.vs_rsp) from=20u to=25u
-meas tran vrail_pin avg v(vrail) from=20u to=25u
+op
+let i_vrail = i(v.xboard.vs_vrail)
+let i_rsp = i(v.xboard.vs_rsp)
+let vrail_pin = v(vrail)
 let iq_ua = (i_vrail + i_rsp)*1e6
 let signal_ua = i_rsp*1e6
-print signal_ua iq_ua
+print vrail_pin signal_ua iq_ua
 .endc
