@@ -4,7 +4,7 @@
 .include start.spice
 
 * rng is the range before the edge at ton
-.param vs=2m rng=0 ton=2u tend=30u
+.param vs=2m rng=0 ton=2u tend={vs < 1m ? 30u : 12u}
 
 * SOURCES
 VRAILSET railset 0 {vdd}
@@ -21,16 +21,16 @@ XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 VEDGE edge 0 PWL(0 0 {ton} 0 {ton+10n} 1)
 .csparam tend={tend}
 
-* A 20 ns step ceiling: ngspice otherwise takes the print step of 5 ns as its largest step,
-* and with the extracted core 5 ns cost four times the run time for the same figures
-* (settling within 6 ns, peaks within 1 uV at tt).
-* The record ends 28 us after the edge, about 10 us after the slowest change (0.2 mV from range
-* 1) has settled, so the measure finds two settled final windows.
+* A 50 ns step ceiling: ngspice otherwise takes the print step as its largest step. Against 20 ns
+* the settling times moved by at most 20 ns and the peaks by 40 uV at tt on the extracted core,
+* and the runs took half the time.
+* The record ends 28 us after the edge at 0.2 mV, about 10 us after the slowest change (from
+* range 1) has settled, and 10 us after it at 2 and 15 mV, which settle within 4 us.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(edge) v(vout) v(vrail)
-tran 20n $&tend
+tran 50n $&tend
 wrdata rangestep.txt v(edge) v(vout)
 let tlast = tend - 4u
 meas tran vrail_pin avg v(vrail) from=$&tlast to=$&tend

@@ -2,8 +2,9 @@
 .include ../circuit/ks_channel.spice
 .include fixture.spice
 
-* pct is the shunt voltage in % of the range's full scale, 100 mV in range 0 and 20 mV in range 1
-.param ton=2u pct=50 rng=0 tend=22u
+* pct is the shunt voltage in % of the range's full scale, 100 mV in range 0 and 20 mV in range 1.
+* Wake-ups at 10 % and above settle within 5 us of EN, so their records end 10 us after it.
+.param ton=2u pct=50 rng=0 tend={pct < 5 ? 22u : 12u}
 .param vs={pct/100*(rng > 0.5 ? 20m : 100m)}
 
 * SOURCES
@@ -22,14 +23,14 @@ BENN enn 0 V=v(en)/{ven}
 VIDEAL ideal 0 {2*pct/100}
 .csparam tend={tend}
 
-* A 20 ns step ceiling: ngspice otherwise takes the print step of 5 ns as its largest step,
-* and with the extracted core 5 ns cost four times the run time for the same figures
-* (settling within 6 ns, peaks within 1 uV at tt).
+* A 50 ns step ceiling: ngspice otherwise takes the print step as its largest step. Against 20 ns
+* the settling times moved by at most 20 ns and the peaks by 40 uV at tt on the extracted core,
+* and the runs took half the time.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(enn) v(vout) v(ideal) v(vrail)
-tran 20n $&tend
+tran 50n $&tend
 wrdata wakeup.txt v(enn) v(vout) v(ideal)
 let tlast = tend - 1u
 meas tran vrail_pin avg v(vrail) from=$&tlast to=$&tend
