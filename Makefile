@@ -31,13 +31,23 @@ typical: setup layout
 	exit $$status
 
 # TESTS AND SIGN-OFF
+# The configurations run side by side, because the channel's faults and the smaller
+# configurations each keep only a few cores busy. Each one's log is printed once all have ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: setup gmid layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@mkdir -p build/ci; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/ci/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 signoff:
 	signoff run $(CONFIG)

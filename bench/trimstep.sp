@@ -1,37 +1,53 @@
 * Kokum-Shunt offset trim: every TRIM code in range 1 at 27 C, the end codes at -40 and 125 C
 .include ../circuit/ks_channel.spice
 .include fixture.spice
-.include start.spice
 
 .param vs=10m rng=1
+
+* OPERATING-POINT START
+* As the channel decks' start values, for the nodes that trim_channel has.
+.nodeset v(xdut.vbn)=0.92 v(xdut.vbc)=1.57 v(xdut.loop)={vdd-0.80-0.65*sqrt(min(1, vs*(1+4*rng)/0.1))}
+.nodeset v(xdut.run)={vdd}
 
 * SOURCES
 VRAILSET railset 0 {vdd}
 VLOADSET loadset 0 {vs}
 VENSET enset 0 {ven}
-VVDDLSET vddlset 0 {vdl}
-VRANGESET rangeset 0 {rng*vdl}
 VCODE code 0 0
 
 XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
-XLOGIC vddlset rangeset vddl range 0 ks_logic
-XCODE code s0 s1 s2 s3 s4 s5 s6 0 ks_trimcode
-XTRIM s0 s1 s2 s3 s4 s5 s6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 ks_trimlogic
-XDUT vrail rsp rsn vout en vddl range trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 ks_channel
+XDUT vrail rsp rsn vout en code 0 trim_channel
+
+* CHANNEL WITH THE CODE AT THE CORE
+* The trim's bits drive ks_core directly at rail level, in range 1. Through the level shifters
+* every code flipped a latch, which a DC sweep can't step across, so each code was a fresh
+* operating point and the bench took twice as long. The shifters carry the code in the trim
+* search bench.
+.subckt trim_channel VRAIL RSP RSN VOUT EN CODE VSS
+XBIAS VRAIL EN VBN VBC PD PDB RUN VSS ks_bias
+BRNG RNG VSS V=v(VRAIL)
+VRNGB RNGB VSS 0
+BU u VSS V=v(CODE) < 0 ? v(CODE) + 128 : v(CODE)
+BT0 T0 VSS V=v(VRAIL)*(floor(v(u)+1e-3) - 2*floor(v(u)/2+1e-3))
+BT1 T1 VSS V=v(VRAIL)*(floor(v(u)/2+1e-3) - 2*floor(v(u)/4+1e-3))
+BT2 T2 VSS V=v(VRAIL)*(floor(v(u)/4+1e-3) - 2*floor(v(u)/8+1e-3))
+BT3 T3 VSS V=v(VRAIL)*(floor(v(u)/8+1e-3) - 2*floor(v(u)/16+1e-3))
+BT4 T4 VSS V=v(VRAIL)*(floor(v(u)/16+1e-3) - 2*floor(v(u)/32+1e-3))
+BT5 T5 VSS V=v(VRAIL)*(floor(v(u)/32+1e-3) - 2*floor(v(u)/64+1e-3))
+BT6 T6 VSS V=v(VRAIL)*(floor(v(u)/64+1e-3) - 2*floor(v(u)/128+1e-3))
+XCORE VRAIL RSP RSN VOUT LOOP LOOP VBN VBC PD PDB RUN RNG RNGB T0 T1 T2 T3 T4 T5 T6 VSS ks_core
+.ends trim_channel
 
 * A 1 pS shunt from every node to ground keeps the trim reference's rhigh chain out of a singular
 * matrix. Without it the DC solve at -40 or 125 C failed in some mismatch samples, and at times
 * stalled in ngspice's transient fallback. It adds at most 3.6 pA at any node.
-* noopiter starts every operating point with gmin stepping. The plain Newton start failed at every
-* code and left gmin stepping to start from zero anyway, so it only cost about a tenth of the run.
-.options reltol=1e-6 gshunt=1e-12 noopiter
+.options reltol=1e-6 gshunt=1e-12
 
 .control
-* The offset is referred to the input at 10 mV, positive where the output reads high. Each code
-* is its own operating point, because a DC sweep across the shifters' flips lost the loop at
-* some codes. A failed solve is tried up to three times, and the temperature moves in steps of
-* about 20 to 35 K, each solved on its own, because a large step sometimes failed or stalled in
-* ngspice's transient fallback. Every try starts with the old plots destroyed, so one that fails leaves no vector
+* The offset is referred to the input at 10 mV, positive where the output reads high. A failed
+* solve is tried up to three times, and the temperature moves in steps of about 20 to 35 K, each
+* solved on its own, because a large step sometimes failed or stalled in ngspice's transient
+* fallback. Every try starts with the old plots destroyed, so one that fails leaves no vector
 * behind, and after a solve that failed three times no figure is printed.
 setplot const
 let offsets = vector(128)
@@ -61,23 +77,17 @@ let vin = v(rsp) - v(rsn)
 let const.gain = (v(vout)[1] - v(vout)[0])/(vin[1] - vin[0])
 
 * EVERY CODE AT 27 C
-while index lt 128
-  let const.trial = index - 64
-  alter vcode dc = $&trial
-  let const.attempt = 0
-  let const.points = 0
-  while (points ne 1)*(attempt lt 3) gt 0
-    destroy all
-    op
-    let const.points = length(v(vout))
-    let const.attempt = attempt + 1
-  end
-  if points ne 1
-    let const.failed = 1
-  end
-  let const.offsets[index] = v(vout)/gain - (v(rsp) - v(rsn))
-  let const.index = index + 1
+* One sweep, each code starting from the one before. A sweep whose first point fails leaves
+* empty vectors, on which length() errors and leaves points at 0, so either way a sweep that
+* stops short prints nothing.
+let const.points = 0
+destroy all
+dc vcode -64 63 1
+let const.points = length(v(vout))
+if points ne 128
+  let const.failed = 1
 end
+let const.offsets = v(vout)/gain - (v(rsp) - v(rsn))
 let step = (offsets[127] - offsets[0])/127
 let steps = offsets[1,127] - offsets[0,126]
 let step_uv = 1e6*step

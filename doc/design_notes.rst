@@ -670,9 +670,11 @@ Four attempts are recorded, each a ``signoff sim`` of the rangestep bench:
 Range records
 -------------
 
-``make range-records`` toggles RANGE at five shunt voltages and wakes the channel in range 1 at
-four, at tt and ss_cold, ks_core extracted. The target ends with an error, because the range
-change at 0.2 mV misses its 20 us at tt.
+``make range-records`` toggles RANGE at five shunt voltages in both directions and wakes the
+channel at five shares of range 1's full scale and three of range 0's, at tt and ss_cold, ks_core
+extracted (run of commit ca9b733). It ended without an error: every range change meets
+range_settle, and the wake-up sweep bench has no row, so the wake-up at 0.2 mV in range 1 is not
+judged there although it misses 10 us.
 
 .. list-table:: Settling after a RANGE edge, in us, up (range 0 to 1) and down (1 to 0)
    :header-rows: 1
@@ -684,40 +686,56 @@ change at 0.2 mV misses its 20 us at tt.
      - 5 mV
      - 15 mV
    * - tt
-     - 15.9 and 21.5
-     - 5.11 and 6.15
-     - 3.40 and 3.97
-     - 2.15 and 2.49
-     - 1.50 and 1.80
+     - 10.5 and 15.3
+     - 3.36 and 4.29
+     - 2.25 and 2.77
+     - 1.51 and 1.82
+     - 1.23 and 1.51
    * - ss_cold
-     - 14.9 and 20.0
-     - 5.01 and 6.11
-     - 3.40 and 4.07
-     - 2.21 and 2.67
-     - 1.59 and 2.00
+     - 9.80 and 14.1
+     - 3.30 and 4.18
+     - 2.27 and 2.79
+     - 1.59 and 1.94
+     - 1.33 and 1.65
 
-.. list-table:: Wake-up in range 1, in us
+VOUT moves at most 0.29 %FS beyond the span of its values before and after an edge (range 1 to 0
+at 5 mV, tt), and at 0.2 mV at most 0.10 %FS.
+
+.. list-table:: Wake-up from EN to 0.5 % of final, in us
    :header-rows: 1
 
    * - Corner
-     - 0.2 mV
+     - Range 1, 0.2 mV
+     - 1 mV
      - 2 mV
      - 10 mV
      - 20 mV
+     - Range 0, 1 mV
+     - 10 mV
+     - 50 mV
    * - tt
-     - 40.5
-     - 7.13
-     - 3.15
-     - 2.59
+     - 10.4
+     - 4.83
+     - 3.76
+     - 2.69
+     - 2.55
+     - 4.40
+     - 2.80
+     - 2.47
    * - ss_cold
-     - 52.1
-     - 8.57
-     - 3.72
-     - 3.07
+     - 11.6
+     - 5.28
+     - 4.38
+     - 3.16
+     - 3.02
+     - 5.35
+     - 3.27
+     - 2.94
 
-Wake-up at 0.2 mV in range 1 is slow for the reason it is slow at 1 mV in range 0: after RUN
-rises, AMP falls through Cc at gm1 Vsense. The register block's READY count has to be sized
-from these records and from the range change figures.
+At 1 % of full scale VOUT first rises 2.7 to 3.4 %FS above its final value while the gain stage is
+held, because MP_L is released above its final current. The register block's READY count has to
+cover the range change at 0.2 mV (16.8 us at fs_hot, ``signoff sim`` of the rangestep bench at
+commit 08f0774) and the wake-up at the lowest expected shunt voltage.
 
 Wake-up hold
 ------------

@@ -270,37 +270,50 @@ now.
      - Closing section B of Cc, whose free plate is held at VRAIL in range 1, kicks VOUT up by
        up to 214 mV on a change to range 0, and 0.2 mV takes 19.1 to 23.4 us to settle.
      - serious
-     - Hold the plate at a voltage that tracks X's operating point, and bring range 0's light-load
-       time constant down.
-     - Not built yet. ``range_settle`` is missed and pending, and the row ``range_kick`` is on
-       the pending list.
+     - In range 1 the plate is held at HOLD, a diode at the mirror's current density that
+       tracks X's operating point, and range 0's Cc is 1.8 pF (range 1's 0.75 pF).
+     - Project rows ``range_settle`` and ``range_kick`` (at most 1 %FS) at 0.2, 2 and 15 mV in
+       both directions, every corner. On the extracted core at 0.2 mV the change settles in
+       at most 16.8 us (fs_hot) and kicks at most 0.14 %FS (``signoff sim`` of the rangestep
+       bench at 08f0774).
    * - R21
      - AMP starts from the rail after RUN rises, so light loads wake up slowly (40.5 to 52.1 us
        at 0.2 mV in range 1).
      - serious
-     - Release AMP near MP_L's VSG at the lightest load.
-     - Not built yet. The row ``wakeup_light`` is on the pending list.
+     - AMP is held at REL, a diode at MP_L's density at light load with a sink of 20 uA, until
+       RUN rises, and RUN comes later.
+     - Project row ``wakeup_light`` at 1 mV in range 0 and 0.2 mV in range 1, every corner, and
+       ``wakeup_overshoot`` at 1, 10 and 50 % of full scale in both ranges. Range 0 wakes in
+       4.3 to 5.5 us. Range 1 at 0.2 mV takes 8.1 to 11.7 us on the extracted core, so the row
+       is missed at three corners and stays on the pending list with four attempts (design
+       notes, Light-load wake-up).
    * - R22
      - The startup and railstart benches reach their operating point through ngspice's
        transient fallback.
      - moderate
-     - Explicit start states.
-     - Not built yet (pending).
+     - Every run of both benches starts from zero with uic and ramps the rail.
+     - The startup and railstart benches, whose logs hold no gmin, source stepping or
+       transient operating point at the five corners.
    * - R23
      - CI is near its budget before the trim and the logic.
      - moderate
-     - Split the long decks, take final values from operating points.
-     - Not built yet (pending). The trim rows run on the schematic core to keep CI in bounds.
+     - One range change or wake-up a run, in parallel runs, step ceilings where the figures
+       allow, start-up records that end where the figure is decided, the model bench's decks
+       side by side, and the configurations run side by side.
+     - The CI time and the benches' CPU time table in the design notes (Continuous
+       integration).
    * - N1
      - The hold removes the kick but not the slow settling from range 1 to range 0.
      - serious
-     - Range 0's light-load time constant down by a quarter or more.
-     - Not built yet. ``range_settle`` at every corner, pending.
+     - Range 0's Cc at 1.8 pF, which takes a quarter off the light-load time constant.
+     - ``range_settle`` at every corner, and the phase margin of range 0 at 1, 50 and 100 mV
+       (``stability``, at least 78.2 degrees on the schematic at the five corners).
    * - N2
      - A release voltage from a bias copy misses 10 us at 0.2 mV in range 1.
      - serious
-     - A smaller range 1 section and a release clamp that sinks and sources.
-     - Not built yet. ``wakeup_light`` is on the pending list.
+     - Range 1's section at 0.75 pF and a release clamp that sinks and sources.
+     - ``wakeup_light`` and ``stability_range1`` (at least 71.7 degrees on the schematic) at
+       every corner. ``wakeup_light`` is missed in range 1 (see R21).
    * - N3
      - ks_ctrl could not wake the macro through a shifter that ks_vgood holds in reset.
      - serious

@@ -13,7 +13,11 @@ units R2 to ground, so each gain is a ratio of units and tracks process and temp
 range switches pick the resistor: a force switch inside the loop carries the current, and a
 sense switch that carries none takes the amplifier's inverting input from the resistor's own
 contact. The error amplifier is an NMOS pair with a PMOS mirror and a cascoded tail, followed by
-a Miller-compensated PMOS common-source stage whose 2.4 pF loses a 1.2 pF section in range 1.
+a Miller-compensated PMOS common-source stage with 1.8 pF in range 0 and 0.75 pF in range 1.
+While range 1 is selected, the free plate of the switched 1.05 pF section is held at a replica of
+the mirror's operating point, so a change back to range 0 moves no charge into the loop. After
+EN the gain stage is held until RUN, with AMP at MP_L's gate voltage for 1 % of full scale, so
+light loads wake up without slewing from the rail.
 A seven-bit trim, set once at production test, steers binary-weighted unit currents between
 the mirror's two nodes and moves the input offset in steps of about 31 uV. Four times the units'
 common current is drawn from AMP, so the gain stage keeps its current ratio to the mirror, and
@@ -217,7 +221,7 @@ Two commands do all the set-up and work:
 - `make` draws ks_core, runs every row bench of both ranges at the typical corner in one
   `signoff sim` call with a job for each core, ks_core extracted, and ends with the table of
   rows and verdicts (spec/table.md) with the range of each row. It ends with an error while a
-  row is missed, as range_settle is now.
+  row is missed, as wakeup_light is now.
 - `make test` builds the gm/ID tables and the layout, runs the project's own tests and the
   own check of LU.b and wide-line spacing on the layout (tools/kit_rules.py), and then
   `signoff run` on every configuration in signoff/. This is the command that CI runs (.ci/run).
@@ -236,7 +240,7 @@ Other targets:
 | `make trim-300` | the trim search with 300 mismatch samples at tt, residual at 27, -40 and 125 C |
 | `make trim-extracted` | the trim rows on the extracted core: every code at the five corners and the search over 30 samples at tt |
 | `make wakeup-sweep` | wake-up at 1, 10, 50 and 100 mV at tt and ss_cold |
-| `make range-records` | range changes at 0.2, 1, 2, 5 and 15 mV and range 1 wake-up at 0.2, 2, 10 and 20 mV, at tt and ss_cold |
+| `make range-records` | range changes at 0.2, 1, 2, 5 and 15 mV in both directions, and wake-up at 0.2, 1, 2, 10 and 20 mV in range 1 and 1, 10 and 50 mV in range 0, at tt and ss_cold |
 | `make en-sweep` | EN thresholds at 3.0 and 3.6 V on sf and fs |
 | `make model-runs` | the model bench at the four corners |
 | `make model-linearity` | the model from 0 to 100 mV in 0.1 mV at the four corners, against a transistor window at tt |
