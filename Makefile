@@ -18,13 +18,14 @@ setup:
 
 # MAIN JOB
 # Every row bench of both ranges at the typical corner, with ks_core extracted, and the pair
-# margins and the offset trim on the schematic core, then the tables of rows and verdicts with
-# the range that each row is taken in.
+# margins and the offset trim on the schematic core, side by side, then the tables of rows and
+# verdicts with the range that each row is taken in.
 typical: setup layout
 	@mkdir -p build
 	@status=0; \
-	signoff sim $(CONFIG) $(ROW_BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical > build/typical.txt 2>&1 || status=1; \
+	signoff sim $(CONFIG) $(ROW_BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical > build/typical.txt 2>&1 & channel=$$!; \
 	signoff sim $(MARGIN) $(MARGIN_BENCHES) --corner tt -j $(JOBS) --out build/signoff/typical_margin > build/typical_margin.txt 2>&1 || status=1; \
+	wait $$channel || status=1; \
 	grep -hv '^row\|^Not a sign-off' build/typical.txt build/typical_margin.txt; \
 	$(PYTHON) tools/range_table.py build/signoff/typical/spec/table.md || status=1; \
 	$(PYTHON) tools/range_table.py build/signoff/typical_margin/spec/table.md || status=1; \
