@@ -10,3 +10,10 @@
 * The range shifter is a latch, so it starts in the state that the deck's RANGE asks for. The range
 * gates inside ks_core get no start value, because the extraction renames them.
 .nodeset v(xdut.run)={vdd} v(xdut.rst)=0 v(xdut.rng)={rng*vdd} v(xdut.rngb)={(1-rng)*vdd}
+
+* A 1 pS shunt from every node to ground keeps the joints of the trim reference's rhigh chain out
+* of a singular matrix during gmin stepping. Without it the drawn core's operating point at
+* ss_cold fell through to ngspice's transient fallback in the gain, linearity, stability and
+* range change decks, and the gain deck's took 19 minutes in the CI run of fd7f301. It adds at
+* most 3.6 pA at a node.
+.options gshunt=1e-12

@@ -481,8 +481,8 @@ Range 1
 
 With RANGE high the loop holds the shunt voltage across five R1 units in parallel, so the gain is
 100 V/V for 0 to 20 mV and the signal current is again 0 to 20 uA. Kelvin switches take the
-amplifier's input from the selected resistor's own contact, and 1.2 pF of the 2.4 pF Miller
-capacitor drops out for the smaller feedback factor. The figures come from the CI run (five
+amplifier's input from the selected resistor's own contact, and 1.05 pF of the 1.8 pF Miller
+capacitor drops out for the smaller feedback factor, leaving 0.75 pF. The figures come from the CI run (five
 corners, ks_core extracted) unless a row names the range records (``make range-records``).
 
 .. list-table::
@@ -715,46 +715,53 @@ With EN low the bias and every branch of the channel are off, and R2 holds VOUT 
 thresholds lie between the 0.8 V and 2.0 V levels of 3.3 V logic over the rail's whole span.
 
 When EN rises, the bias starts within a microsecond and the loop settles. Wake-up is timed from
-EN at 50 % to the last sample outside 0.5 % of the final output, from 102 us records
-(wakeup-sweep).
+EN at 50 % to the last sample outside 0.5 % of the final output, from 42 us records
+(``make range-records`` on commit ca9b733, ks_core extracted).
 
-.. list-table:: Wake-up in us, range 0
+.. list-table:: Wake-up in us
    :header-rows: 1
 
    * - Corner
-     - 1 mV
+     - Range 0, 1 mV
      - 10 mV
      - 50 mV
-     - 100 mV
+     - Range 1, 0.2 mV
+     - 1 mV
+     - 2 mV
+     - 10 mV
+     - 20 mV
    * - tt
-     - 15.0
-     - 3.54
-     - 2.35
-     - 2.24
+     - 4.40
+     - 2.80
+     - 2.47
+     - 10.4
+     - 4.83
+     - 3.76
+     - 2.69
+     - 2.55
    * - ss_cold
-     - 19.9
-     - 4.35
-     - 2.84
-     - 2.74
+     - 5.35
+     - 3.27
+     - 2.94
+     - 11.6
+     - 5.28
+     - 4.38
+     - 3.16
+     - 3.02
 
-Wake-up grows as Vsense falls. The gain stage is held at its operating point for about 1 us
-after the bias starts, and then AMP falls from the rail by about 0.65 V at 1 mV, through the
-compensation capacitor at the input pair's small-signal current. Before the trim VOUT rose without overshoot
-(at most 0.002 %FS beyond its final value at 1, 10 and 50 mV in range 0 and 0.2 and 2 mV in
-range 1, CI run of 9bb974d). The ADC must not sample before the wake-up time of the lowest expected Vsense has
-passed.
-
-The table and curves above date from the channel before the offset trim. With the trim and its
-start switch in the drawn core, wake-up at 50 mV is 2.35 us at tt, 2.84 us at ss_cold and
-2.92 us at sf_cold, and in range 1 at 10 mV 3.74 us at ss_cold (wakeup deck run by hand on the
-extracted core of 66623e4).
+The gain stage is held for about 1.2 us after EN, with AMP at the loop device's gate voltage
+for 1 % of full scale, so the loop starts near its final state at every load. At 1 % of full
+scale VOUT first rises about 3 %FS above its final value (at most 3.4 %FS in the records), and
+at 10 % and above it rises less than 0.03 %FS. The wake-up at 0.2 mV in range 1 misses the
+project's 10 us at tt and ss_cold. The ADC must not sample before the wake-up time of the lowest
+expected Vsense has passed.
 
 .. image:: datasheet_wakeup.png
    :alt: VOUT after EN at 1, 10, 50 and 100 mV, and wake-up time against Vsense
 
 VOUT after EN at tt, and wake-up time against Vsense at tt and ss_cold, on the first circuit
 before the wake-up hold (wakeup-sweep of commit 79417e1). The table above supersedes its
-wake-up times.
+wake-up times and its shape at light load.
 
 Application notes
 -----------------

@@ -532,8 +532,9 @@ current stays 0 to 20 uA and R2, MP_L and the amplifier's operating point are th
   contact and carries only gate current. Each switch gate is a NOR of the range signal and the
   other gate, so the switch that turns on closes before the other opens and the loop never
   opens during a change.
-* **Split compensation.** Cc is two 1.2 pF sections. In range 1 a PMOS switch takes section B
-  off CZ and a second PMOS holds its free plate at VRAIL. Range 0 keeps 2.4 pF and its margins.
+* **Split compensation.** Cc was two 1.2 pF sections. In range 1 a PMOS switch takes section B
+  off CZ and a second PMOS holds its free plate, then at VRAIL. The sections are now 0.75 and
+  1.05 pF with the plate held at HOLD (see Range changes).
 * **Range shifter.** ks_lshift takes RANGE from VDDL to the rail, and ks_vgood resets it while
   VDDL is below about 0.6 V and in power-down, so a lost logic supply leaves the channel in
   range 0.

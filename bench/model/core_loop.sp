@@ -17,7 +17,7 @@ CADC vout 0 2p
 VLOOP amp gate DC 0 AC 1
 
 .nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(vs/0.1)}
-.options reltol=1e-6 vntol=1e-10
+.options reltol=1e-6 vntol=1e-10 gshunt=1e-12
 
 .control
 set wr_singlescale
