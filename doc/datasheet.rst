@@ -154,7 +154,7 @@ Every figure comes from the transistors unless it is marked as the model's. The 
      - Command
      - Netlist
    * - CI
-     - ``signoff run signoff/kokum_shunt.toml`` in the CI run of commit 9bb974d
+     - ``signoff run signoff/kokum_shunt.toml`` in the CI run of commit a0bba71
      - ks_core extracted, ks_bias, ks_lshift and ks_vgood schematics
    * - drawn core
      - ``signoff run signoff/ks_core.toml`` in the same CI run
@@ -208,17 +208,17 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - Run
    * - Gain
      - slope from 10 to 90 mV, at 3.0 and 3.6 V
-     - 19.9965
+     - 19.9963
      -
-     - 19.9995
+     - 19.9997
      - V/V
      - 19.8 to 20.2
      - CI
    * - Gain over mismatch
      - tt, 30 samples
-     - 19.907
+     - 19.894
      -
-     - 20.092
+     - 20.093
      - V/V
      - 19.8 to 20.2, project row
      - CI
@@ -232,25 +232,25 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - offset-300
    * - Output error
      - at 10, 50 and 90 mV, share of 2 V
-     - 0.0014
-     - 0.0029
-     - 0.0126
+     - 0.0015
+     - 0.0026
+     - 0.0129
      - %FS
      - 1
      - CI
    * - Nonlinearity
      - 1 to 100 mV, no mismatch
-     - 0.0005
+     - 0.0006
      - 0.0017
-     - 0.0054
+     - 0.0053
      - %FS
      - 0.1
      - CI
    * - Input offset
      - tt, 30 samples
-     - -1.10
+     - -1.23
      -
-     - 1.32
+     - 1.22
      - mV
      - -2 to 2
      - CI
@@ -264,41 +264,41 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - offset-300
    * - DC rejection of the rail
      - rail swept from 3.0 to 3.6 V, 50 mV
-     - 129.1
-     - 132.9
-     - 139.8
+     - 122.3
+     - 137.8
+     - 137.8
      - dB
      - 70 min
      - CI
    * - Rail rejection
      - 100 kHz, 50 mV, referred to the input
-     - 48.7
-     - 49.7
-     - 50.4
+     - 47.9
+     - 48.8
+     - 49.6
      - dB
      - 40 min, stretch
      - CI
    * - -3 dB bandwidth
      - 50 mV, 2 pF
-     - 556.1
-     - 610.5
-     - 675.0
+     - 614.8
+     - 676.6
+     - 748.5
      - kHz
      - 300 min
      - CI
    * - Loop phase margin
      - worst of 1, 50 and 100 mV
-     - 86.7
-     - 90.3
-     - 91.1
+     - 76.4
+     - 80.8
+     - 84.9
      - deg
      - 45 min
      - CI
    * - Input noise
      - 10 Hz to 100 kHz, 50 mV, from .noise
-     - 6.22
-     - 6.99
-     - 7.84
+     - 6.28
+     - 7.05
+     - 7.90
      - uVrms
      - 30 max, stretch
      - CI
@@ -312,17 +312,17 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - records
    * - Wake-up
      - EN at 50 % to 0.5 % of final, 50 mV
-     - 1.84
-     - 2.35
-     - 2.92
+     - 1.95
+     - 2.47
+     - 3.14
      - us
      - 10 max
      - CI
    * - Bias start-up
      - worse of an EN edge and a 1 us rail ramp
-     - 0.72
-     - 0.82
-     - 0.95
+     - 1.71
+     - 2.13
+     - 2.72
      - us
      - 5 max
      - CI
@@ -338,14 +338,14 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - 10 to 90 mV and back, 100 ns edges
      -
      -
-     - 8.4e-8
+     - 0.00016
      - % of step
      - 10 max, project row
      - CI
    * - Rail current, active
      - 100 mV, signal current included
      -
-     - 57.98
+     - 62.54
      -
      - uA
      - 80 max at tt
@@ -362,7 +362,7 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - EN low, ff_hot
      -
      -
-     - 3.49
+     - 16.19
      - nA
      - 200 max
      - CI
@@ -498,80 +498,80 @@ corners, ks_core extracted) unless a row names the range records (``make range-r
      - Run
    * - Gain
      - slope from 2 to 18 mV, at 3.0 and 3.6 V
-     - 99.977
+     - 99.975
      -
-     - 99.995
+     - 99.994
      - V/V
      - 99 to 101
      - CI
    * - Gain over mismatch
      - tt, 30 samples
-     - 99.758
+     - 99.79
      -
-     - 100.27
+     - 100.22
      - V/V
      - 99 to 101
      - CI
    * - Nonlinearity
      - 0.2 to 20 mV, least-squares line
      -
-     - 0.0020
-     - 0.0053
+     - 0.0021
+     - 0.0054
      - %FS
      - 0.1 max
      - CI
    * - -3 dB bandwidth
      - 10 mV, 2 pF
-     - 452
-     - 481
-     - 515
+     - 585
+     - 630
+     - 680
      - kHz
      - 300 min
      - CI
    * - Loop phase margin
      - 0.2, 10 and 20 mV
-     - 77.9
-     - 79.2
+     - 67.3
+     - 68.6
      -
      - deg
      - 45 min
      - CI
    * - Wake-up
      - EN at 50 % to 0.5 % of final, 10 mV
-     - 2.55
-     - 3.15
-     - 3.72
+     - 2.19
+     - 2.69
+     - 3.34
      - us
      - 10 max
      - CI
    * - Wake-up
      - 0.2 mV, tt and ss_cold
      -
-     - 40.5
-     - 52.1
+     - 10.4
+     - 11.6
      - us
-     -
+     - 10 max, project row (missed)
      - range records
    * - Range change settling
      - to 0.5 % of final, 2 and 15 mV, both directions
-     - 1.4
+     - 1.1
      -
-     - 4.1
+     - 2.8
      - us
      - 20 max
      - CI
    * - Range change settling
      - to 0.5 % of final, 0.2 mV, range 0 to 1 and 1 to 0
-     - 14.1
+     - 9.4
      -
-     - 23.4
+     - 17.0
      - us
-     - 20 max (missed)
+     - 20 max
      - CI
    * - Rail current, active
      - 20 mV, signal current included, tt
      -
-     - 58.0
+     - 62.55
      -
      - uA
      - 80 max
@@ -580,24 +580,26 @@ corners, ks_core extracted) unless a row names the range records (``make range-r
      - VDDL on, RANGE high, ff_hot
      -
      -
-     - 3.49
+     - 16.19
      - nA
      - 200 max
      - CI
    * - Return to range 0 on a VDDL loss
      - VDDL falling to 0 at 10 mV, to 0.5 % of the range 0 output
-     - 2.01
+     - 1.67
      -
-     - 2.35
+     - 1.92
      - us
      - 10 max
      - CI
 
-A range change at 0.2 mV from range 1 to range 0 takes 19.1 to 23.4 us over the corners and
-misses the project's 20 us at tt, ff_hot and fs_hot. The loop settles slowest at light load,
-where its feedback factor is smallest, and range 0 keeps its 2.4 pF. The ADC should wait at
-least 25 us after a range change, and after a wake-up the time that the lowest expected shunt
-voltage needs (53 us at 0.2 mV in range 1).
+A range change at 0.2 mV from range 1 to range 0 takes 13.6 to 17.0 us over the corners, and
+from range 0 to range 1 9.4 to 11.7 us. The loop settles slowest at light load, where its
+feedback factor is smallest. While range 1 is selected, the switched section's free plate is
+held at a replica of the mirror's operating point, so VOUT moves at most 0.33 %FS beyond the span
+of its values before and after a change (CI). The ADC should wait at least 20 us after a range
+change, and after a wake-up the time that the lowest expected shunt voltage needs (11.6 us at
+0.2 mV in range 1, range records).
 
 Offset trim
 -----------
@@ -797,11 +799,11 @@ Layout
 .. image:: ks_core_layout.png
    :alt: ks_core layout
 
-ks_core is 166.97 um by 228.14 um (38,093 um^2). It is drawn by layout/ks_core.py from the
+ks_core is 167.97 um by 240.64 um (40,420 um^2). It is drawn by layout/ks_core.py from the
 kit's PCells, with the input pair ABBA over BAAB with dummies, the mirror and gain stage
 interleaved unit by unit, and the resistor row D R2x10 B D B B A D D B B R2x10 D, where A is
 R1A and B the five units of R1B. The range switches, the loop device and the wake-up switches
 sit in a band under the row, and the two Miller sections beside it. The offset trim's unit
-array, its logic and its reference sit above the mirror. The kit's KLayout DRC decks
-report no violation, LVS matches, and the extraction gives 2,078 fF of wiring (drawn core).
+array, its logic and its reference sit above the mirror, and the diodes of HOLD and REL in a
+row between them. The kit's KLayout DRC decks report no violation and LVS matches.
 ks_bias, ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics.

@@ -651,8 +651,12 @@ On the schematic at the five corners (``signoff sim`` of the stability, stabilit
 bandwidth benches) range 0 keeps 78.2 to 86.5 degrees of phase margin and 610 to 738 kHz, and
 range 1 has 71.7 to 74.3 degrees and 550 to 619 kHz at 10 mV. The change from range 1 to range
 0 at 0.2 mV settles in 16.1 us at tt and 14.1 to 17.8 us over the other corners, and the
-kick is at most 0.03 %FS (``signoff sim`` of the rangestep bench, schematic). The figures of
-the extracted core are in the results below.
+kick is at most 0.03 %FS (``signoff sim`` of the rangestep bench, schematic). In the CI run of
+a0bba71, ks_core extracted, the change from range 1 to range 0 at 0.2 mV settles in 13.6 to
+17.0 us and from range 0 to range 1 in 9.4 to 11.7 us, every change at 2 and 15 mV within 2.9 us,
+and VOUT moves at most 0.33 %FS beyond its span (range 1 to 0 at 2 mV, sf_cold). Range 0's
+phase margin is 76.4 to 84.9 degrees and range 1's 67.3 to 70.3 degrees, with 615 to 748 kHz
+and 585 to 680 kHz of bandwidth.
 
 Four attempts are recorded, each a ``signoff sim`` of the rangestep bench:
 
@@ -765,9 +769,11 @@ later (1.35 pF in ks_bias instead of 0.86 pF). ``wakeup_light`` takes the wake-u
 range 0 and 0.2 mV in range 1, and ``wakeup_overshoot`` the peak above the final value at 1,
 10 and 50 % of full scale in both ranges, from the same runs of the wakeup bench.
 
-Range 0 at 1 mV now wakes in 4.0 to 5.5 us over the five corners on the schematic. Range 1 at
-0.2 mV misses the 10 us of ``wakeup_light`` at four corners, and the row stays on the pending
-list. Four attempts are recorded, each a ``signoff sim`` of the wakeup bench or its deck run
+Range 0 at 1 mV now wakes in 4.0 to 5.5 us over the five corners on the schematic and 4.3 to
+5.5 us in the CI run of a0bba71 (ks_core extracted). Range 1 at 0.2 mV misses the 10 us of
+``wakeup_light``: 10.4 us at tt, 11.6 at ss_cold, 8.1 at ff_hot, 9.8 at fs_hot and 11.3 us at
+sf_cold in that run, so the row stays on the pending list. ``wakeup_overshoot`` reads at most
+3.4 %FS there, at 1 % of full scale. Four attempts are recorded, each a ``signoff sim`` of the wakeup bench or its deck run
 by hand with the device changed, on the schematic:
 
 1. REL from 36 um at one tail unit, a 1 um switch, and the sink stopped by RUN: 10.6 us at tt.
@@ -1513,8 +1519,263 @@ Model's fault at ss_cold
    model's bandwidth with the fault is 224 kHz against the row's 300 kHz (model_bench.py by hand
    on the extracted core of 66623e4 with the fault's RB segments).
 
+Release sink without current
+   With the release clamp's sink stopped after RUN, REL and RELK carried no current, and the
+   channel's DC solve at ss_cold and 3.0 V failed gmin stepping, source stepping and ngspice's
+   transient fallback (``signoff sim`` of the gain bench, schematic). XMRL, a 0.3 by 20 um NMOS
+   on VBN, now holds 40 nA through them, and the same solve converges with gmin stepping.
+
+Drawn core's operating point at ss_cold
+   With the clean-transient devices drawn, the extracted core's operating point at ss_cold fell
+   through to ngspice's transient fallback in the gain, linearity, stability, range change, op
+   and model decks, with singular-matrix warnings at the joints of the trim reference's rhigh
+   chain. In the CI run of fd7f301 the gain deck at ss_cold and 3.0 V took 1,169 s that way in
+   the channel's configuration and 1,163 s in ks_core's. The 1 pS shunt of the trim decks is now
+   in start.spice and in the model's loop and rail decks, and the gain deck's solve at ss_cold
+   then converges with gmin stepping in 33 s (deck by hand on that run's extraction), with the
+   gain at 19.9994 against 20.0001 from the fallback. The stability deck at ss_cold still falls
+   back with the shunt as well (10 transient operating points, ``signoff sim`` at a0bba71), so
+   it keeps its own start values and no shunt. Its cause is not found.
+
+RUN edge in the bias
+   When RUN rises, the bias unit's current jumps by 30 % for about 0.3 us (startup bench at tt,
+   1 us rail ramp, CI run of fd7f301), so the start-up figure, which waits for the current to
+   stay within 10 %, now ends after RUN: 1.71 to 2.72 us over the corners against 0.80 to
+   1.05 us in the CI run of 92725db, still within 5 us. The jump comes at the RUN edge. A likely
+   path is the release sink's turn-off, with RELK rising under XMRK's gate capacitance to VBN,
+   but that was not checked, and the jump is not repaired.
+
+Trim sweep with a failed first point
+   The trimstep deck's DC sweep over every code, when its first point failed (a planted stuck
+   code in the deck's test toy), left empty vectors behind, its length test errored instead of
+   failing, and the deck printed figures from the offsets vector's initial values. The test
+   ``test_stuck_code_prints_nothing`` caught it. The number of points is now read into a
+   variable set to 0 before the sweep.
+
 Continuous integration
 ----------------------
+
+``make test`` now runs the three configurations side by side, because the channel's faults and
+the smaller configurations each keep only a few cores busy, and prints each one's log once all
+have ended. The run of a0bba71 on a clean clone with an empty HOME printed a CI time of 1,510 s
+(25 min 10 s), still above the 20 minutes that the clean transients work asks for, so the CI
+time stays on the pending list. The tests (439) passed. The channel's rows took 1,159 s and
+ended OPEN with only wakeup_light missed, and its three faults, all caught, 314 s. The margin
+configuration ended in SIGNOFF PASS, its rows in 537 s and its trim fault in 231 s, and ks_core's
+analog configuration in SIGNOFF PASS with its rows in 66 s. The run before it, of fd7f301,
+printed 1,920 s, because the gain deck's operating point at ss_cold took the transient
+fallback for 19 minutes in both the channel's and ks_core's configuration (see Design
+failures).
+
+The main job, ``make``, runs the channel's row benches and the margin benches at tt side by
+side. On the clean clone of a0bba71 with an empty HOME it took 513 s (8 min 33 s), above
+the 3 minutes aimed at, and ended with an error, because wakeup_light is missed at tt.
+Its mismatch benches hold most of its time: the trim search, the offset and the range 1 gain run
+30 samples each, and the trim search's runs alone summed 3,269 s there.
+
+What was done for the CI time:
+
+- The range change runs one edge a run (30 runs over the five corners instead of 15 of two
+  edges), records end 10 us after the settling at 2 and 15 mV, and the step ceiling is 50 ns.
+- The wake-up overshoot comes from the wakeup bench's own runs at 1, 10 and 50 % of full scale
+  in both ranges, 22 us records at 1 % and 12 us above, instead of five 62 us transients in one
+  deck.
+- The startup and railstart benches start from zero with uic and end where their figures are
+  decided, the channel, step and lshift benches have coarser step ceilings, and the supply
+  benches read an operating point.
+- The model bench runs its eight decks four at a time.
+- The trim step sweeps every code in one DC sweep with the code applied at the core.
+- A 1 pS shunt keeps the drawn core's operating points at ss_cold out of ngspice's transient
+  fallback in the DC decks.
+
+The stability bench at ss_cold still takes its operating points through the transient fallback
+(536 s, the channel's longest run), and so do single runs of the offset and range change
+benches and the margin configuration's op and trimstep benches at ss_cold or fs_hot.
+
+The table gives each bench's runs in the CI run of a0bba71 and the sum and the longest of their
+wall times. Each run is one single-threaded ngspice (the model bench four), and the three
+configurations shared eight cores with up to about 30 runs at once, so a run's wall time is
+its CPU time and the time it waited for a core. The run of 92725db ran the configurations one
+after another.
+
+.. list-table:: Bench run times, in s, CI runs of a0bba71 and 92725db
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Sum
+     - Longest
+     - Sum in 92725db
+   * - margin, trim
+     - 30
+     - 2528
+     - 110
+     - 1100
+   * - channel, model
+     - 5
+     - 1109
+     - 341
+     - 1483
+   * - margin, trimstep
+     - 5
+     - 1092
+     - 241
+     - 1102
+   * - margin, fault trim_weights_swapped: trimstep
+     - 5
+     - 1052
+     - 227
+     - 1566
+   * - channel, rangestep
+     - 30
+     - 988
+     - 141
+     - 2008
+   * - channel, stability
+     - 5
+     - 968
+     - 536
+     - 339
+   * - channel, wakeup
+     - 35
+     - 945
+     - 59
+     - 412
+   * - channel, startup
+     - 5
+     - 874
+     - 191
+     - 1588
+   * - channel, offset
+     - 30
+     - 736
+     - 151
+     - 268
+   * - channel, fault rb_at_rc_size: model
+     - 5
+     - 514
+     - 200
+     - 1473
+   * - channel, lshift
+     - 5
+     - 437
+     - 93
+     - 710
+   * - channel, channel
+     - 5
+     - 353
+     - 103
+     - 785
+   * - channel, gain_range1
+     - 40
+     - 346
+     - 16
+     - 378
+   * - channel, step
+     - 5
+     - 297
+     - 101
+     - 623
+   * - margin, op
+     - 5
+     - 296
+     - 127
+     - 109
+   * - ks_core, gain
+     - 8
+     - 282
+     - 61
+     - 149
+   * - channel, gain
+     - 10
+     - 282
+     - 61
+     - 124
+   * - channel, stability_range1
+     - 5
+     - 258
+     - 90
+     - 256
+   * - channel, bandwidth
+     - 10
+     - 249
+     - 48
+     - 323
+   * - channel, railstart
+     - 5
+     - 217
+     - 47
+     - 852
+   * - channel, noise
+     - 5
+     - 208
+     - 62
+     - 170
+   * - channel, fault range1_sense_past_force_switch: gain_range1
+     - 10
+     - 203
+     - 95
+     - 103
+   * - channel, ripple
+     - 5
+     - 193
+     - 52
+     - 168
+   * - channel, rejection
+     - 5
+     - 168
+     - 66
+     - 84
+   * - channel, linearity
+     - 5
+     - 148
+     - 45
+     - 76
+   * - channel, linearity_range1
+     - 5
+     - 47
+     - 13
+     - 60
+   * - channel, powerdown
+     - 1
+     - 25
+     - 25
+     - 12
+   * - channel, fault inject_enable_on_pd: powerdown
+     - 1
+     - 21
+     - 21
+     - 13
+   * - channel, supply
+     - 1
+     - 17
+     - 17
+     - 56
+   * - channel, powerdown_range1
+     - 1
+     - 16
+     - 16
+     - 16
+   * - channel, wiring
+     - 5
+     - 15
+     - 3
+     - 18
+   * - channel, supply_range1
+     - 1
+     - 9
+     - 9
+     - 59
+   * - channel, wakeup_overshoot (now part of the wakeup bench)
+     - 0
+     - 0
+     - 0
+     - 2381
+   * - all
+     - 298
+     - 14893
+     -
+     - 18864
 
 With the trim in the drawn core the extracted channel runs slower: ks_core's extraction holds
 756 devices and about 1,040 capacitors against 441 and 462 before the trim, because every unit
