@@ -29,6 +29,9 @@ IPROBE 0 amp DC 0 AC {iac}
 * VBC values the operating points at ff_hot and fs_hot fall back to gmin stepping.
 .nodeset v(vbn)=0.92 v(vbc)=1.57 v(amp)={vdd-0.80-0.65*sqrt(min(1, vs*(1+4*rng)/0.1))}
 .nodeset v(run)={vdd} v(rst)=0 v(rng)={rng*vdd} v(rngb)={(1-rng)*vdd}
+* The release clamp's nodes carry only a 40 nA keeper once RUN has risen, and without their start
+* values the drawn core's operating points at ss_cold fell through to the transient fallback.
+.nodeset v(xcore.xamp.rel)={vdd-0.6} v(xcore.xamp.relk)=0.28 v(xcore.xamp.hold)={vdd-0.7}
 
 .control
 set wr_singlescale
