@@ -154,7 +154,7 @@ Every figure comes from the transistors unless it is marked as the model's. The 
      - Command
      - Netlist
    * - CI
-     - ``signoff run signoff/kokum_shunt.toml`` in the CI run of commit a0bba71
+     - ``signoff run signoff/kokum_shunt.toml`` in the CI run of commit a2e681e
      - ks_core extracted, ks_bias, ks_lshift and ks_vgood schematics
    * - drawn core
      - ``signoff run signoff/ks_core.toml`` in the same CI run

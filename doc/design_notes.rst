@@ -652,7 +652,7 @@ bandwidth benches) range 0 keeps 78.2 to 86.5 degrees of phase margin and 610 to
 range 1 has 71.7 to 74.3 degrees and 550 to 619 kHz at 10 mV. The change from range 1 to range
 0 at 0.2 mV settles in 16.1 us at tt and 14.1 to 17.8 us over the other corners, and the
 kick is at most 0.03 %FS (``signoff sim`` of the rangestep bench, schematic). In the CI run of
-a0bba71, ks_core extracted, the change from range 1 to range 0 at 0.2 mV settles in 13.6 to
+a2e681e, ks_core extracted, the change from range 1 to range 0 at 0.2 mV settles in 13.6 to
 17.0 us and from range 0 to range 1 in 9.4 to 11.7 us, every change at 2 and 15 mV within 2.9 us,
 and VOUT moves at most 0.33 %FS beyond its span (range 1 to 0 at 2 mV, sf_cold). Range 0's
 phase margin is 76.4 to 84.9 degrees and range 1's 67.3 to 70.3 degrees, with 615 to 748 kHz
@@ -770,7 +770,7 @@ range 0 and 0.2 mV in range 1, and ``wakeup_overshoot`` the peak above the final
 10 and 50 % of full scale in both ranges, from the same runs of the wakeup bench.
 
 Range 0 at 1 mV now wakes in 4.0 to 5.5 us over the five corners on the schematic and 4.3 to
-5.5 us in the CI run of a0bba71 (ks_core extracted). Range 1 at 0.2 mV misses the 10 us of
+5.5 us in the CI run of a2e681e (ks_core extracted). Range 1 at 0.2 mV misses the 10 us of
 ``wakeup_light``: 10.4 us at tt, 11.6 at ss_cold, 8.1 at ff_hot, 9.8 at fs_hot and 11.3 us at
 sf_cold in that run, so the row stays on the pending list. ``wakeup_overshoot`` reads at most
 3.4 %FS there, at 1 % of full scale. Four attempts are recorded, each a ``signoff sim`` of the wakeup bench or its deck run
@@ -1533,9 +1533,17 @@ Drawn core's operating point at ss_cold
    the channel's configuration and 1,163 s in ks_core's. The 1 pS shunt of the trim decks is now
    in start.spice and in the model's loop and rail decks, and the gain deck's solve at ss_cold
    then converges with gmin stepping in 33 s (deck by hand on that run's extraction), with the
-   gain at 19.9994 against 20.0001 from the fallback. The stability deck at ss_cold still falls
-   back with the shunt as well (10 transient operating points, ``signoff sim`` at a0bba71), so
-   it keeps its own start values and no shunt. Its cause is not found.
+   gain at 19.9994 against 20.0001 from the fallback. The stability deck at ss_cold still fell
+   back with the shunt as well (five transient operating points, ``signoff sim`` at a0bba71). Its
+   operating points converge once REL, RELK and HOLD get start values, which the release clamp
+   needs because REL and RELK carry only the keeper's 40 nA once RUN has risen. The solve at
+   100 mV with them and the trim reference's start values took 15 s, against 63 s through the
+   fallback (deck by hand on the extraction of the CI run of a0bba71), and the stability deck at
+   ss_cold with REL, RELK and HOLD alone ran without a fallback and read the same 84.908
+   degrees (``signoff sim``). The stability decks now carry them. start.spice can't, because signoff
+   maps an inner net to the drawn core's label only when the core is the deck's own instance
+   (xcore.xamp.rel), not below XDUT (xdut.xcore.xamp.rel), and a name that the extraction lacks
+   is a syntax error, so the offset and range change decks keep their rare fallback at ss_cold.
 
 RUN edge in the bias
    When RUN rises, the bias unit's current jumps by 30 % for about 0.3 us (startup bench at tt,
@@ -1557,15 +1565,18 @@ Continuous integration
 
 ``make test`` now runs the three configurations side by side, because the channel's faults and
 the smaller configurations each keep only a few cores busy, and prints each one's log once all
-have ended. The run of a0bba71 on a clean clone with an empty HOME printed a CI time of 1,510 s
-(25 min 10 s), still above the 20 minutes that the clean transients work asks for, so the CI
-time stays on the pending list. The tests (439) passed. The channel's rows took 1,159 s and
-ended OPEN with only wakeup_light missed, and its three faults, all caught, 314 s. The margin
-configuration ended in SIGNOFF PASS, its rows in 537 s and its trim fault in 231 s, and ks_core's
-analog configuration in SIGNOFF PASS with its rows in 66 s. The run before it, of fd7f301,
-printed 1,920 s, because the gain deck's operating point at ss_cold took the transient
-fallback for 19 minutes in both the channel's and ks_core's configuration (see Design
-failures).
+have ended. The last run, of a2e681e on a clean clone with an empty HOME, printed a CI time of
+1,718 s (28 min 38 s), still above the 20 minutes that the clean transients work asks for, so
+the CI time stays on the pending list. The tests (439) passed. The channel's rows took 1,353 s
+and ended OPEN with only wakeup_light missed, and its three faults, all caught, 317 s. The
+margin configuration ended in SIGNOFF PASS, its rows in 722 s and its trim fault in 271 s, and
+ks_core's analog configuration in SIGNOFF PASS with its rows in 87 s. Every figure equals that
+of the run before, of a0bba71, which printed 1,510 s. The two differ only in the stability decks'
+start values, which cut the stability deck's transient operating points at ss_cold from five to
+two (536 and 477 s). Both runs had four range change runs at ss_cold through the transient
+fallback, and the difference in CI time lies in how the runs shared the cores. The run of fd7f301 printed 1,920 s, because the gain deck's operating
+point at ss_cold took the transient fallback for 19 minutes in both the channel's and ks_core's
+configuration (see Design failures).
 
 The main job, ``make``, runs the channel's row benches and the margin benches at tt side by
 side. On the clean clone of a0bba71 with an empty HOME it took 513 s (8 min 33 s), above
@@ -1588,17 +1599,19 @@ What was done for the CI time:
 - A 1 pS shunt keeps the drawn core's operating points at ss_cold out of ngspice's transient
   fallback in the DC decks.
 
-The stability bench at ss_cold still takes its operating points through the transient fallback
-(536 s, the channel's longest run), and so do single runs of the offset and range change
-benches and the margin configuration's op and trimstep benches at ss_cold or fs_hot.
+The stability bench at ss_cold took its operating points through the transient fallback in the
+run of a0bba71 (five of its seven solves, 536 s, the channel's longest run), and with the start
+values on the release clamp's nodes in two of them in the run of a2e681e (477 s). Single runs of the offset and
+range change benches, and the margin configuration's op and trimstep benches at ss_cold or
+fs_hot, still do too.
 
-The table gives each bench's runs in the CI run of a0bba71 and the sum and the longest of their
+The table gives each bench's runs in the CI run of a2e681e and the sum and the longest of their
 wall times. Each run is one single-threaded ngspice (the model bench four), and the three
 configurations shared eight cores with up to about 30 runs at once, so a run's wall time is
 its CPU time and the time it waited for a core. The run of 92725db ran the configurations one
 after another.
 
-.. list-table:: Bench run times, in s, CI runs of a0bba71 and 92725db
+.. list-table:: Bench run times, in s, CI runs of a2e681e and 92725db
    :header-rows: 1
 
    * - Configuration and bench
@@ -1608,157 +1621,157 @@ after another.
      - Sum in 92725db
    * - margin, trim
      - 30
-     - 2528
-     - 110
+     - 3474
+     - 170
      - 1100
-   * - channel, model
-     - 5
-     - 1109
-     - 341
-     - 1483
    * - margin, trimstep
      - 5
-     - 1092
-     - 241
+     - 1443
+     - 326
      - 1102
+   * - channel, model
+     - 5
+     - 1411
+     - 432
+     - 1483
    * - margin, fault trim_weights_swapped: trimstep
      - 5
-     - 1052
-     - 227
+     - 1226
+     - 267
      - 1566
-   * - channel, rangestep
-     - 30
-     - 988
-     - 141
-     - 2008
-   * - channel, stability
-     - 5
-     - 968
-     - 536
-     - 339
    * - channel, wakeup
      - 35
-     - 945
+     - 1211
      - 59
      - 412
    * - channel, startup
      - 5
-     - 874
-     - 191
+     - 1186
+     - 275
      - 1588
+   * - channel, rangestep
+     - 30
+     - 1060
+     - 166
+     - 2008
+   * - channel, stability
+     - 5
+     - 938
+     - 477
+     - 339
    * - channel, offset
      - 30
-     - 736
-     - 151
+     - 909
+     - 184
      - 268
    * - channel, fault rb_at_rc_size: model
      - 5
-     - 514
-     - 200
+     - 522
+     - 206
      - 1473
-   * - channel, lshift
-     - 5
-     - 437
-     - 93
-     - 710
    * - channel, channel
      - 5
-     - 353
-     - 103
+     - 458
+     - 140
      - 785
+   * - channel, lshift
+     - 5
+     - 451
+     - 96
+     - 710
    * - channel, gain_range1
      - 40
-     - 346
-     - 16
+     - 388
+     - 18
      - 378
-   * - channel, step
-     - 5
-     - 297
-     - 101
-     - 623
    * - margin, op
      - 5
-     - 296
-     - 127
+     - 384
+     - 170
      - 109
-   * - ks_core, gain
-     - 8
-     - 282
-     - 61
-     - 149
    * - channel, gain
      - 10
-     - 282
-     - 61
+     - 381
+     - 83
      - 124
-   * - channel, stability_range1
+   * - channel, step
      - 5
-     - 258
-     - 90
-     - 256
+     - 355
+     - 116
+     - 623
+   * - ks_core, gain
+     - 8
+     - 353
+     - 82
+     - 149
    * - channel, bandwidth
      - 10
-     - 249
-     - 48
+     - 323
+     - 66
      - 323
    * - channel, railstart
      - 5
-     - 217
-     - 47
+     - 273
+     - 58
      - 852
+   * - channel, stability_range1
+     - 5
+     - 243
+     - 67
+     - 256
    * - channel, noise
      - 5
-     - 208
-     - 62
+     - 229
+     - 61
      - 170
+   * - channel, rejection
+     - 5
+     - 208
+     - 83
+     - 84
    * - channel, fault range1_sense_past_force_switch: gain_range1
      - 10
-     - 203
-     - 95
+     - 206
+     - 88
      - 103
    * - channel, ripple
      - 5
-     - 193
-     - 52
+     - 200
+     - 55
      - 168
-   * - channel, rejection
-     - 5
-     - 168
-     - 66
-     - 84
    * - channel, linearity
      - 5
-     - 148
-     - 45
+     - 195
+     - 57
      - 76
    * - channel, linearity_range1
      - 5
-     - 47
-     - 13
+     - 59
+     - 16
      - 60
    * - channel, powerdown
      - 1
-     - 25
-     - 25
+     - 27
+     - 27
      - 12
    * - channel, fault inject_enable_on_pd: powerdown
      - 1
-     - 21
-     - 21
+     - 20
+     - 20
      - 13
    * - channel, supply
      - 1
-     - 17
-     - 17
+     - 19
+     - 19
      - 56
    * - channel, powerdown_range1
      - 1
-     - 16
-     - 16
+     - 18
+     - 18
      - 16
    * - channel, wiring
      - 5
-     - 15
+     - 14
      - 3
      - 18
    * - channel, supply_range1
@@ -1773,7 +1786,7 @@ after another.
      - 2381
    * - all
      - 298
-     - 14893
+     - 18193
      -
      - 18864
 

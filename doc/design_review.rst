@@ -273,7 +273,7 @@ now.
      - In range 1 the plate is held at HOLD, a diode at the mirror's current density that
        tracks X's operating point, and range 0's Cc is 1.8 pF (range 1's 0.75 pF).
      - Project rows ``range_settle`` and ``range_kick`` (at most 1 %FS) at 0.2, 2 and 15 mV in
-       both directions, every corner. In the CI run of a0bba71 (ks_core extracted) every change
+       both directions, every corner. In the CI run of a2e681e (ks_core extracted) every change
        settles within 17.0 us (fs_hot, 0.2 mV from range 1) and VOUT moves at most 0.33 %FS
        beyond its span.
    * - R21
@@ -284,7 +284,7 @@ now.
        RUN rises, and RUN comes later.
      - Project row ``wakeup_light`` at 1 mV in range 0 and 0.2 mV in range 1, every corner, and
        ``wakeup_overshoot`` at 1, 10 and 50 % of full scale in both ranges. In the CI run of
-       a0bba71 range 0 wakes in 4.3 to 5.5 us, and range 1 at 0.2 mV takes 8.1 to 11.6 us, so
+       a2e681e range 0 wakes in 4.3 to 5.5 us, and range 1 at 0.2 mV takes 8.1 to 11.6 us, so
        the row is missed at three corners and stays on the pending list with four attempts
        (design notes, Light-load wake-up). The overshoot is at most 3.4 %FS.
    * - R22
@@ -293,7 +293,7 @@ now.
      - moderate
      - Every run of both benches starts from zero with uic and ramps the rail.
      - The startup and railstart benches, with no transient operating point at the five
-       corners in the CI run of a0bba71. Other decks at ss_cold still take the fallback
+       corners in the CI run of a2e681e. Other decks at ss_cold still take the fallback
        (pending, dc_fallback).
    * - R23
      - CI is near its budget before the trim and the logic.
@@ -302,20 +302,20 @@ now.
        allow, start-up records that end where the figure is decided, the model bench's decks
        side by side, the trim step in one DC sweep, and the configurations run side by side.
      - The CI time and the benches' run time table in the design notes (Continuous
-       integration). The CI run of a0bba71 took 1,510 s against 3,347 s for 92725db, still
-       above 20 minutes (pending, ci_time).
+       integration). The CI runs of a0bba71 and a2e681e took 1,510 and 1,718 s against 3,347 s for 92725db,
+       still above 20 minutes (pending, ci_time).
    * - N1
      - The hold removes the kick but not the slow settling from range 1 to range 0.
      - serious
      - Range 0's Cc at 1.8 pF, which takes a quarter off the light-load time constant.
      - ``range_settle`` at every corner, and the phase margin of range 0 at 1, 50 and 100 mV
-       (``stability``, at least 76.4 degrees in the CI run of a0bba71).
+       (``stability``, at least 76.4 degrees in the CI run of a2e681e).
    * - N2
      - A release voltage from a bias copy misses 10 us at 0.2 mV in range 1.
      - serious
      - Range 1's section at 0.75 pF and a release clamp that sinks and sources.
      - ``wakeup_light`` and ``stability_range1`` (at least 67.3 degrees in the CI run of
-       a0bba71) at every corner. ``wakeup_light`` is missed in range 1 (see R21).
+       a2e681e) at every corner. ``wakeup_light`` is missed in range 1 (see R21).
    * - N3
      - ks_ctrl could not wake the macro through a shifter that ks_vgood holds in reset.
      - serious

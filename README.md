@@ -119,7 +119,7 @@ ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics
 
 ## Results
 
-The first table is spec/table.md of the CI run of commit a0bba71 on a clean clone (`make test`).
+The first table is spec/table.md of the CI run of commit a2e681e on a clean clone (`make test`).
 In the channel's configuration ks_core is simulated from its Magic extraction and ks_bias,
 ks_lshift and ks_vgood from their schematics. signoff marks such rows "on the schematic",
 because those cells have no layout. The rows give the worst of tt, ss_cold (3.0 V, -40 C),
