@@ -13,7 +13,7 @@
 
 * A 1 pS shunt from every node to ground keeps the joints of the trim reference's rhigh chain out
 * of a singular matrix during gmin stepping. Without it the drawn core's operating point at
-* ss_cold fell through to ngspice's transient fallback in the gain, linearity, stability and
-* range change decks, and the gain deck's took 19 minutes in the CI run of fd7f301. It adds at
-* most 3.6 pA at a node.
+* ss_cold fell through to ngspice's transient fallback in the gain and linearity decks, and the
+* gain deck's took 19 minutes in the CI run of fd7f301. Some range change runs at ss_cold still
+* fall back with it. It adds at most 3.6 pA at a node.
 .options gshunt=1e-12

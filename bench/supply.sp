@@ -16,7 +16,7 @@ XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XLOGIC vddlset rangeset vddl range 0 ks_logic
 XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 
-* The operating point is the state that a 25 us transient from EN reached, within 1 nA.
+* The operating point is the state that a 25 us transient from EN reached at tt, within 1 nA.
 .control
 op
 let i_vrail = i(v.xboard.vs_vrail)

@@ -17,7 +17,7 @@ XLOGIC vddlset rangeset vddl range 0 ks_logic
 XDUT vrail rsp rsn vout en vddl range 0 0 0 0 0 0 0 0 ks_channel
 BVSENSE vsense 0 V=v(rsp)-v(rsn)
 
-* The operating point is the state that a 25 us transient from EN in range 1 reached, within 1 nA.
+* The operating point is the state that a 25 us transient from EN in range 1 reached at tt, within 1 nA.
 .control
 op
 let i_vrail = i(v.xboard.vs_vrail)

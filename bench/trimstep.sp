@@ -19,22 +19,22 @@ XBOARD railset loadset enset vrail rsp rsn vout en 0 ks_board
 XDUT vrail rsp rsn vout en code 0 trim_channel
 
 * CHANNEL WITH THE CODE AT THE CORE
-* The trim's bits drive ks_core directly at rail level, in range 1. Through the level shifters
-* every code flipped a latch, which a DC sweep can't step across, so each code was a fresh
-* operating point and the bench took twice as long. The shifters carry the code in the trim
-* search bench.
+* ks_trimcode's bits, scaled to the rail, drive ks_core directly, in range 1. Through the level
+* shifters every code flipped a latch, which a DC sweep can't step across, so each code was a
+* fresh operating point and the bench took twice as long. The shifters carry the code in the
+* trim search bench.
 .subckt trim_channel VRAIL RSP RSN VOUT EN CODE VSS
 XBIAS VRAIL EN VBN VBC PD PDB RUN VSS ks_bias
 BRNG RNG VSS V=v(VRAIL)
 VRNGB RNGB VSS 0
-BU u VSS V=v(CODE) < 0 ? v(CODE) + 128 : v(CODE)
-BT0 T0 VSS V=v(VRAIL)*(floor(v(u)+1e-3) - 2*floor(v(u)/2+1e-3))
-BT1 T1 VSS V=v(VRAIL)*(floor(v(u)/2+1e-3) - 2*floor(v(u)/4+1e-3))
-BT2 T2 VSS V=v(VRAIL)*(floor(v(u)/4+1e-3) - 2*floor(v(u)/8+1e-3))
-BT3 T3 VSS V=v(VRAIL)*(floor(v(u)/8+1e-3) - 2*floor(v(u)/16+1e-3))
-BT4 T4 VSS V=v(VRAIL)*(floor(v(u)/16+1e-3) - 2*floor(v(u)/32+1e-3))
-BT5 T5 VSS V=v(VRAIL)*(floor(v(u)/32+1e-3) - 2*floor(v(u)/64+1e-3))
-BT6 T6 VSS V=v(VRAIL)*(floor(v(u)/64+1e-3) - 2*floor(v(u)/128+1e-3))
+XCODE CODE S0 S1 S2 S3 S4 S5 S6 VSS ks_trimcode
+ET0 T0 VSS S0 VSS {vdd/vdl}
+ET1 T1 VSS S1 VSS {vdd/vdl}
+ET2 T2 VSS S2 VSS {vdd/vdl}
+ET3 T3 VSS S3 VSS {vdd/vdl}
+ET4 T4 VSS S4 VSS {vdd/vdl}
+ET5 T5 VSS S5 VSS {vdd/vdl}
+ET6 T6 VSS S6 VSS {vdd/vdl}
 XCORE VRAIL RSP RSN VOUT LOOP LOOP VBN VBC PD PDB RUN RNG RNGB T0 T1 T2 T3 T4 T5 T6 VSS ks_core
 .ends trim_channel
 

@@ -71,8 +71,8 @@ XM7_8 SS VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 * Range 0 has 1.8 pF (A and B), range 1 section A alone, 0.75 pF. From range 1 at light load a
 * change to range 0 settles in about five time constants Cc0/((gm/ID)_L gm1 Vsense), so range
 * 0's Cc sets that time (4.4 us at tt with 2.4 pF, 3.3 us with 1.8 pF). Range 1's time constant
-* at 0.2 mV sets how near its final current MP_L must be released after a wake-up: 0.75 pF
-* gives about 1.6 us and a window of 0.55 to 5.5 times. Range 1 has a feedback factor 4.3 to 4.6
+* at 0.2 mV sets how near its final current MP_L must be released after a wake-up: with 0.75 pF
+* the loop crosses unity at 81 kHz there (2 us) at tt. Range 1 has a feedback factor 4.3 to 4.6
 * times smaller than range 0, so its loop crosses lower with less Cc.
 * Rz of 25 kOhm (96 squares at 260 Ohm) above 1/gm6 of 2.4 kOhm puts the zero of Cc in the left half plane
 XCCA CZ AMP cap_cmim w=25u l=20u ; 500 um^2 at 1.5 fF/um^2, 0.75 pF
@@ -100,8 +100,8 @@ XMHK HOLD VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; one tail unit, stops in powe
 XMXE X RUN E VRAIL sg13_hv_pmos w=2u l=0.5u ng=1 ; 10 uA of tail current through it while held
 * REL: a diode of MP_L's length at 20 uA in 150 um, MP_L's density at 0.4 uA. MP_L then starts
 * at two to four times its current at 1 % of full scale, because its drain sits near VSS and
-* the hold ends while the start transient still pulls AMP low. From above, the loop settles in
-* half the time that it needs from below, where its rate falls with the current.
+* the hold ends while the start transient still pulls AMP low. From above, the loop settles
+* faster than from below, where its rate falls with the current.
 * The sink M7 starts with the bias, some 0.5 us before the mirror lets M6 source, and pulls up
 * to 20 uA out of AMP. The diode's 20 uA and the wide switch keep that from AMP: with 2.5 uA and
 * a 1 um switch VOUT peaked at 0.4 V during the hold.

@@ -648,10 +648,11 @@ current, 4.4 us at tt with range 0's 2.4 pF, whatever the kick did. Both are rep
   light-load wake-up needs.
 
 On the schematic at the five corners (``signoff sim`` of the stability, stability_range1 and
-bandwidth benches) range 0 keeps 78.2 to 86.5 degrees of phase margin and 610 to 738 kHz, and
+bandwidth benches on the working copy of 9f919e3 with the release clamp, before XMRL and the
+later RUN) range 0 keeps 78.2 to 86.5 degrees of phase margin and 610 to 738 kHz, and
 range 1 has 71.7 to 74.3 degrees and 550 to 619 kHz at 10 mV. The change from range 1 to range
 0 at 0.2 mV settles in 16.1 us at tt and 14.1 to 17.8 us over the other corners, and the
-kick is at most 0.03 %FS (``signoff sim`` of the rangestep bench, schematic). In the CI run of
+kick is at most 0.03 %FS (``signoff sim`` of the rangestep bench on the same copy, schematic). In the CI run of
 a2e681e, ks_core extracted, the change from range 1 to range 0 at 0.2 mV settles in 13.6 to
 17.0 us and from range 0 to range 1 in 9.4 to 11.7 us, every change at 2 and 15 mV within 2.9 us,
 and VOUT moves at most 0.33 %FS beyond its span (range 1 to 0 at 2 mV, sf_cold). Range 0's
@@ -670,7 +671,8 @@ Four attempts are recorded, each a ``signoff sim`` of the rangestep bench:
    and 19.9 to 24.4 us over the five corners on the schematic, 19.1 to 23.4 us on the
    extracted core (CI run of 9bb974d).
 4. The plate held at HOLD and range 0 at 1.8 pF, range 1 at 0.75 pF (the circuit as built):
-   14.1 to 17.8 us over the five corners on the schematic.
+   14.1 to 17.8 us over the five corners on the schematic (working copy of 9f919e3), and 13.6 to
+   17.0 us on the extracted core in the CI run of a2e681e.
 
 Range records
 -------------
@@ -773,8 +775,9 @@ Range 0 at 1 mV now wakes in 4.0 to 5.5 us over the five corners on the schemati
 5.5 us in the CI run of a2e681e (ks_core extracted). Range 1 at 0.2 mV misses the 10 us of
 ``wakeup_light``: 10.4 us at tt, 11.6 at ss_cold, 8.1 at ff_hot, 9.8 at fs_hot and 11.3 us at
 sf_cold in that run, so the row stays on the pending list. ``wakeup_overshoot`` reads at most
-3.4 %FS there, at 1 % of full scale. Four attempts are recorded, each a ``signoff sim`` of the wakeup bench or its deck run
-by hand with the device changed, on the schematic:
+3.4 %FS there, at 1 % of full scale. Four attempts are recorded, each a ``signoff sim`` of the
+wakeup bench or its deck run by hand with the device changed, on the schematic (working copies
+of 9f919e3, before XMRL):
 
 1. REL from 36 um at one tail unit, a 1 um switch, and the sink stopped by RUN: 10.6 us at tt.
    The sink M7 starts with the bias, some 0.5 us before the mirror lets M6 source, pulled REL
@@ -789,10 +792,11 @@ by hand with the device changed, on the schematic:
 4. As 3 with RUN later (the circuit as built): 10.24 us at tt, 12.04 at ss_cold, 9.79 at
    ff_hot, 10.22 at fs_hot and 11.70 us at sf_cold, with the overshoot at most 3.84 %FS.
 
-The time left after RUN is the loop's own settling at 0.2 mV, whose tail decays with about 3 us
-against the 1.4 us that Cc/(gm1 gm_L R1B) predicts with 0.75 pF. Two side runs of attempt 4 (tt,
+The time left after RUN is the loop's own settling at 0.2 mV, whose tail decays with about 3 us.
+Cc/(gm1 gm_L R1B) predicts 1.4 us with 0.75 pF, and the loop gain of the stability_range1 bench
+crosses unity at 81 kHz at 0.2 mV (1.96 us, tt, schematic, same copy). Two side runs of attempt 4 (tt,
 deck by hand) found its parts. A 0.6 pF section gave 9.70, 11.06 and 10.76 us at tt, ss_cold and
-sf_cold, too little for the phase margin that it costs. The trim's start device XMST, which
+sf_cold, still above 10 us at ss_cold and sf_cold, and its phase margin was not simulated. The trim's start device XMST, which
 shorts the trim reference's resistor until RUN, holds E and X 15 mV below their operating point
 during the hold, so both step up when RUN rises. Shorting half of the resistor instead removes
 the step, but the trim reference then settles later, and the wake-up took 10.8 us at tt. A hold
