@@ -764,7 +764,8 @@ Light-load wake-up
 
 Released from the rail, the loop had to pull AMP down by MP_L's VSG with the pair's gm1 times
 the shunt voltage, so a wake-up at 1 mV in range 0 took 15.0 to 19.9 us and at 0.2 mV in range 1
-40.5 to 52.1 us (tt, ss_cold). AMP is now held at REL until RUN rises: a diode of MP_L's length at
+40.5 to 52.1 us (tt, ss_cold, wake-up sweep and range records of the second range as first
+built, ks_core extracted). AMP is now held at REL until RUN rises: a diode of MP_L's length at
 20 uA in 150 um, which starts MP_L at two to four times its current at 1 % of full scale, and a
 sink of eight tail units that keeps the diode on, so the node sources and sinks. RUN also comes
 later (1.35 pF in ks_bias instead of 0.86 pF). ``wakeup_light`` takes the wake-up at 1 mV in
@@ -1526,7 +1527,7 @@ Model's fault at ss_cold
 Release sink without current
    With the release clamp's sink stopped after RUN, REL and RELK carried no current, and the
    channel's DC solve at ss_cold and 3.0 V failed gmin stepping, source stepping and ngspice's
-   transient fallback (``signoff sim`` of the gain bench, schematic). XMRL, a 0.3 by 20 um NMOS
+   transient fallback (``signoff sim`` of the gain bench on the schematic, before XMRL). XMRL, a 0.3 by 20 um NMOS
    on VBN, now holds 40 nA through them, and the same solve converges with gmin stepping.
 
 Drawn core's operating point at ss_cold
