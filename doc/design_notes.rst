@@ -1570,7 +1570,9 @@ Continuous integration
 
 ``make test`` now runs the three configurations side by side, because the channel's faults and
 the smaller configurations each keep only a few cores busy, and prints each one's log once all
-have ended. The last run, of a2e681e on a clean clone with an empty HOME, printed a CI time of
+have ended. The last run, of e4580a7 on a clean clone with an empty HOME, printed a CI time of
+1,521 s with the same channel and ks_core tables as a2e681e and trim figures that moved in the
+fifth digit, the trim step's bits now coming from ks_trimcode. The run of a2e681e printed
 1,718 s (28 min 38 s), still above the 20 minutes that the clean transients work asks for, so
 the CI time stays on the pending list. The tests (439) passed. The channel's rows took 1,353 s
 and ended OPEN with only wakeup_light missed, and its three faults, all caught, 317 s. The

@@ -302,7 +302,7 @@ now.
        allow, start-up records that end where the figure is decided, the model bench's decks
        side by side, the trim step in one DC sweep, and the configurations run side by side.
      - The CI time and the benches' run time table in the design notes (Continuous
-       integration). The CI runs of a0bba71 and a2e681e took 1,510 and 1,718 s against 3,347 s for 92725db,
+       integration). The CI runs of a0bba71, a2e681e and e4580a7 took 1,510, 1,718 and 1,521 s against 3,347 s for 92725db,
        still above 20 minutes (pending, ci_time).
    * - N1
      - The hold removes the kick but not the slow settling from range 1 to range 0.

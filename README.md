@@ -119,7 +119,7 @@ ks_lshift and ks_vgood are not drawn yet and are simulated from their schematics
 
 ## Results
 
-The first table is spec/table.md of the CI run of commit a2e681e on a clean clone (`make test`).
+The first table is spec/table.md of the CI run of commit e4580a7 on a clean clone (`make test`).
 In the channel's configuration ks_core is simulated from its Magic extraction and ks_bias,
 ks_lshift and ks_vgood from their schematics. signoff marks such rows "on the schematic",
 because those cells have no layout. The rows give the worst of tt, ss_cold (3.0 V, -40 C),
@@ -181,12 +181,12 @@ pair margins at the five corners, the trim's every code at the five corners and 
 |---|---|---|---|---|---|---|---|
 | VDS - VDSsat of M1, in thermal voltages | at least 6 | 7.2367 | UT | fs_hot | 7.2367 | 23.788 | met on the schematic |
 | VDS - VDSsat of M2, in thermal voltages | at least 6 | 7.2331 | UT | fs_hot | 7.2331 | 23.788 | met on the schematic |
-| trim step referred to the input at 27 C, mean over the 127 codes | at least 24, at most 40 | 36.935 | uV | fs_hot | 27.916 | 36.935 | met on the schematic |
-| trim DNL at 27 C, worst code, so the trim is monotonic | at least -0.5 | -0.093311 | steps | ff_hot | -0.093311 | -0.068588 | met on the schematic |
+| trim step referred to the input at 27 C, mean over the 127 codes | at least 24, at most 40 | 36.936 | uV | fs_hot | 27.916 | 36.936 | met on the schematic |
+| trim DNL at 27 C, worst code, so the trim is monotonic | at least -0.5 | -0.093324 | steps | ff_hot | -0.093324 | -0.068589 | met on the schematic |
 | trim reach from code 0 to code 63 at 27 C | at least 1.5 | 1.76 | mV | sf_cold | 1.76 | 2.3282 | met on the schematic |
 | trim reach from code 0 to code -64 at 27 C | at least 1.5 | 1.7853 | mV | sf_cold | 1.7853 | 2.3626 | met on the schematic |
-| trim step at -40 C against its value at 27 C | at least -20, at most 20 | -9.4096 | % | ss_cold | -9.4096 | -6.8431 | met on the schematic |
-| trim step at 125 C against its value at 27 C | at least -20, at most 20 | 2.1971 | % | ss_cold | -1.5407 | 2.1971 | met on the schematic |
+| trim step at -40 C against its value at 27 C | at least -20, at most 20 | -9.4094 | % | ss_cold | -9.4094 | -6.843 | met on the schematic |
+| trim step at 125 C against its value at 27 C | at least -20, at most 20 | 2.197 | % | ss_cold | -1.5408 | 2.197 | met on the schematic |
 | trimmed input offset at 27 C, worse of the two ranges, mean and 3 sigma | at least -100, at most 100 | 38.08 | uV | tt, 3sigma of 30 samples | -30.451 | 38.08 | met on the schematic |
 | trimmed input offset at -40 C, worse of the two ranges, mean and 3 sigma | at least -250, at most 250 | 107.52 | uV | tt, 3sigma of 30 samples | -91.881 | 107.52 | met on the schematic |
 | trimmed input offset at 125 C, worse of the two ranges, mean and 3 sigma | at least -250, at most 250 | -90.509 | uV | tt, 3sigma of 30 samples | -90.509 | 86.822 | met on the schematic |
