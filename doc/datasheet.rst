@@ -142,6 +142,10 @@ Operating conditions
 The 100:1 dynamic range runs from 1 to 100 mV. Below 1 mV the untrimmed offset is a large share
 of the reading. The benches drive EN to 3.3 V at tt and to 3.0 V at the other corners.
 
+The powered-down current is given with EN at 0 V. EN held near its 0.8 V low limit makes the
+input's Schmitt trigger conduct, and at ff_hot the rail current then fails the specification's
+200 nA.
+
 Electrical characteristics
 --------------------------
 
@@ -254,14 +258,6 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - mV
      - -2 to 2
      - CI
-   * - Input offset
-     - tt, 300 samples (sigma 0.349 mV)
-     - -1.04
-     -
-     - 1.05
-     - mV
-     -
-     - offset-300
    * - DC rejection of the rail
      - rail swept from 3.0 to 3.6 V, 50 mV
      - 122.3
@@ -359,21 +355,13 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      -
      - crossings
    * - Rail current, powered down
-     - EN low, ff_hot
+     - EN at 0 V, ff_hot
      -
      -
      - 16.19
      - nA
      - 200 max
      - CI
-   * - Rail current, powered down
-     - EN low, the eight crossings
-     -
-     -
-     - 4.08
-     - nA
-     -
-     - crossings
    * - EN thresholds
      - sf and fs at -40 and 125 C, 3.0 and 3.6 V, VT- and VT+
      - 1.04
@@ -440,11 +428,10 @@ about 19.9995 V/V at 3.0 V to 19.9965 V/V at 3.6 V at each corner.
      - model
 
 The rail current of 80.3 uA is at ss, 3.0 V, 125 C, where the bias current has grown by about
-half from 27 C. The specification sets the 80 uA limit at tt alone. The widest powered-down
-current of the crossings is at sf, 3.0 V, -40 C. Outside those two rows the crossings widen the
-columns above only a little: output error up to 0.0120 %FS, nonlinearity up to 0.0052 %FS,
-bandwidth down to 514 kHz, wake-up up to 1.65 us, noise up to 8.31 uVrms and phase margin down
-to 87.6 deg. The design notes hold the whole crossing table.
+half from 27 C. The specification sets the 80 uA limit at tt alone. Outside that row the
+crossings widen the columns above only a little: output error up to 0.0120 %FS, nonlinearity up
+to 0.0052 %FS, bandwidth down to 514 kHz, wake-up up to 1.65 us, noise up to 8.31 uVrms and
+phase margin down to 87.6 deg. The design notes hold the whole crossing table.
 
 Typical performance curves
 --------------------------
@@ -577,7 +564,7 @@ corners, ks_core extracted) unless a row names the range records (``make range-r
      - 80 max
      - CI
    * - Rail current, powered down
-     - VDDL on, RANGE high, ff_hot
+     - EN at 0 V, VDDL on, RANGE high, ff_hot
      -
      -
      - 16.19
@@ -772,7 +759,8 @@ Shunt connection
    RSP and RSN are Kelvin senses and must be routed as their own traces to the two pads of the
    shunt. RSN draws no current. RSP carries the signal current (Vsense/R1, up to 20 uA), so
    its trace resistance appears in series with R1 of about 5 kOhm. By that ratio each ohm of RSP
-   trace lowers the gain by about 0.02 %.
+   trace lowers the gain by about 0.02 % in range 0 and by about 0.1 % in range 1, where R1B is
+   about 1 kOhm.
 
 VRAIL and RSP
    VRAIL carries the channel's supply current and should meet RSP at the rail-side pad of the

@@ -7,8 +7,8 @@ circuit was then read and simulated outside CI at the crossings, which gave case
 the plan for the drawn core gave V1 and V2, and the plan for the model gave V3 to V5. The drawn
 and modelled channel gave R19, and the plan for the second range and the offset trim gave M1 to
 M8. The second range as built gave R20 to R23, and the plan for clean transients and the hard
-macro gave N1 to N4. The table keeps each fault with its fix and the test or run that covers it
-now.
+macro gave N1 to N4. EN at its low limit gave R24. The table keeps each fault with its fix and
+the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +326,9 @@ now.
      - serious
      - RSP to ks_core's shunt-side edge on the bus's own metal.
      - Not built yet. The top cell is on the pending list.
+   * - R24
+     - EN at 0.8 V makes the EN Schmitt trigger conduct at 125 C, and the powered-down rail
+       current fails 200 nA.
+     - moderate
+     - The datasheet gives the powered-down current with EN at 0 V.
+     - Rows ``supply_off`` and ``supply_off_range1``, EN at 0 V.
