@@ -327,8 +327,8 @@ the test or run that covers it now.
      - RSP to ks_core's shunt-side edge on the bus's own metal.
      - Not built yet. The top cell is on the pending list.
    * - R24
-     - EN at 0.8 V makes the EN Schmitt trigger conduct at 125 C, and the powered-down rail
-       current fails 200 nA.
+     - EN at 0.8 V makes the Schmitt trigger conduct at 125 C; powered-down current fails
+       200 nA.
      - moderate
-     - The datasheet gives the powered-down current with EN at 0 V.
-     - Rows ``supply_off`` and ``supply_off_range1``, EN at 0 V.
+     - Datasheet gives powered-down current at EN 0 V.
+     - ``supply_off`` and ``supply_off_range1`` at EN 0 V; no bench runs EN at 0.8 V.
